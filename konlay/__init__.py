@@ -1,0 +1,3 @@
+"""konlay: layout primitives for IHP SG13G2 3.3 V devices."""
+
+__version__ = "0.1.0"
