@@ -41,10 +41,12 @@ RULES = {
     "NW.c": (0.31, "5.1"),    # NWell enclosure of P+Activ
     "NW.c1": (0.62, "5.1"),   # the same inside ThickGateOx
     "NW.e": (0.24, "5.1"),    # NWell enclosure of N+Activ
+    "NW.d1": (0.62, "5.1"),   # NWell space to N+Activ inside ThickGateOx
     "NW.f1": (0.62, "5.1"),   # NWell space to a substrate tie inside ThickGateOx
     "Act.a": (0.15, "5.5"),
     "Act.b": (0.21, "5.5"),
     "TGO.a": (0.27, "5.7"),   # ThickGateOx extension over Activ
+    "TGO.b": (0.27, "5.7"),   # ThickGateOx space to Activ outside it
     "TGO.c": (0.34, "5.7"),   # ThickGateOx extension over GatPoly
     "TGO.f": (0.86, "5.7"),
     "Gat.b": (0.18, "5.8"),
@@ -52,6 +54,7 @@ RULES = {
     "Gat.d": (0.07, "5.8"),   # GatPoly space to Activ
     "pSD.c1": (0.03, "5.10"),  # pSD enclosure of P+Activ in PWell
     "pSD.b": (0.31, "5.10"),
+    "pSD.d": (0.18, "5.10"),  # pSD space to N+Activ in PWell
     "Cnt.a": (0.16, "5.14"),
     "Cnt.b": (0.18, "5.14"),
     "Cnt.c": (0.07, "5.14"),  # Activ enclosure of Cont
@@ -63,8 +66,10 @@ RULES = {
     "M1.d": (0.09, "5.16"),   # minimum area, um2
     "M2.a": (0.20, "5.17"),
     "M2.b": (0.21, "5.17"),
+    "M2.c1": (0.05, "5.17"),  # Metal2 endcap enclosure of Via1
     "M3.a": (0.20, "5.17"),
     "M3.b": (0.21, "5.17"),
+    "M3.c1": (0.05, "5.17"),  # Metal3 endcap enclosure of Via2
     "V1.a": (0.19, "5.19"),
     "V1.b": (0.22, "5.19"),
     "V1.c1": (0.05, "5.19"),  # Metal1 endcap enclosure of Via1
