@@ -108,9 +108,9 @@ _loaded = {}
 
 def load_pcells(kit=KIT):
     """Registers the kit's SG13_dev PCell library with KLayout, once."""
+    klayout_dir = kit_root(kit) / "libs.tech" / "klayout"
     if kit in _loaded:
         return _loaded[kit]
-    klayout_dir = kit_root(kit) / "libs.tech" / "klayout"
     for sub in ("python", "python/pycell4klayout-api/source/python"):
         path = str(klayout_dir / sub)
         if path not in sys.path:

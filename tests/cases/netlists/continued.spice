@@ -1,0 +1,7 @@
+* a pair split over two lines
+.subckt split_pair GA GB DA DB
++ S VSS
+XMA DA GA S VSS sg13_hv_nmos
++ w=4u l=0.5u ng=4 ; the A side
+XMB DB GB S VSS sg13_hv_nmos w=4u l=0.5u ng=4
+.ends

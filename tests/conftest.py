@@ -1,0 +1,12 @@
+import os
+
+import pytest
+
+os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+os.environ.setdefault("PDK", "ihp-sg13g2")
+
+
+@pytest.fixture
+def layout():
+    from konlay import tech
+    return tech.new_layout()
