@@ -1,0 +1,103 @@
+Design review findings
+======================
+
+The plan was read by three reviewers before any circuit was drawn, and a second reading added three cases later. Each finding is listed here with its severity, the fix the plan now carries and the test or run that covers it. Where no test exists yet, the planned one is named and marked as planned. A planned test covers nothing until it runs in CI.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Settling skew between the channels hides the Cin fault.
+     - high
+     - Both output choppers hold for one CLK period after every f2 edge. The residual systematic term is held within ±0.3 % at every corner.
+     - Planned: the settling term 4·τ·f and the residual after the hold in blocks/ccia/sizing.py at every corner, then the tone bench (mismatch_corners) on the schematic. Nothing runs yet.
+   * - R2
+     - Meeting 0.3 % by bandwidth alone breaks the 30 µA row.
+     - high
+     - τ is sized only for the residual after the hold window, and the AVDD current is budgeted at ff_hot.
+     - Planned: the AVDD current line of the design table in blocks/ccia/sizing.py, then supply_current on the tone bench. Nothing runs yet.
+   * - R3
+     - The bias_mirror_on_dvdd fault cannot fail the psrr row.
+     - high
+     - Analysis of every AVDD path, and schematic runs of both copies. If the row cannot see the fault, it stays a listed miss and an own rail check of the extracted netlist is added as a second fault entry.
+     - Planned: the PSRR analysis in doc/, and the quiet bench on both copies at schematic level. Nothing runs yet. The fault stands in signoff/pending.
+   * - R4
+     - CI cannot end in 60 minutes with eight benches at three corners.
+     - high
+     - Four transient benches (tone, xtalk, quiet, noise), one coherent window each, the Cin fault judged on mismatch_corners, and a run-time table.
+     - Planned: the run-time table in doc/ at schematic level and after the first extraction. Today .ci/run prints its own run time, and no bench exists.
+   * - R5
+     - The input pairs' Cgd would sit on the feedback path.
+     - high
+     - Cascoded input pairs, Y to S coupling of 0.2 fF at most, S on shielded routes with a VSS strip towards Y.
+     - Partly: ota_input_stage (the input pairs alone) is signed off in signoff/primitives.toml. Planned: the cascodes in the OTA schematic, the extracted Y to S capacitance in the sizing table, and the shield part of the layout check with its fault.
+   * - R6
+     - The pseudo-resistor at ff_hot is too small.
+     - high
+     - 32 GΩ or more at ff_hot, tabulated at every corner.
+     - Planned: the pseudo-resistor sweep in konlay/sizing at tt, ss_cold and ff_hot. Nothing runs yet.
+   * - R7
+     - The T-bridge mid node has no DC path.
+     - high
+     - A pseudo-resistor from M to S, and the netlist reader flags any net joined by capacitors alone. No rshunt in any bench.
+     - Planned: the capacitor-only net check in konlay/netlist.py with its tests (a net of capacitors alone fails, the same net with a pseudo-resistor passes). The reader exists and is tested; the check does not yet.
+   * - R8
+     - The frozen-chopper noise bench has no defined phase.
+     - high
+     - An RSTN pin resets the divider to phase 0. The noise bench holds RSTN low and voids the run when a switch gate sits between 0.3 V and 3.0 V.
+     - Planned: the noise bench and its gate-voltage guard. Nothing runs yet.
+   * - R9
+     - The f2 = 3·f1 patch can stay orthogonal.
+     - medium
+     - The patch gives f1 = f2/3 with 50 % duty and edges on f2 edges, and CLK is fixed at 640 kHz.
+     - Planned: tests/faults/f2_is_3f1.patch, run by signoff/ccia.toml. It stands in signoff/pending.
+   * - R10
+     - A one-sided Cin patch moves the gain by only 1 %.
+     - medium
+     - The patch raises both Cin2 (102 fF units), and cap_array takes a unit size per group. Nominal gain_ch2 stays at 40.33 dB or less.
+     - Planned: cap_array with per-group unit size and tests/faults/cin2_plus_2pct.patch. It stands in signoff/pending.
+   * - R11
+     - The VGA and the hand-over views were missing.
+     - high
+     - The VGA section, vga.limits.toml, konlay/lef.py, the model rows, the symbol and the datasheet.
+     - Partly: vga.limits.toml is locked and compared by ``signoff lock`` in every run, and the VGA's rows stand in signoff/pending, which .ci/run prints. The views themselves are planned.
+   * - R12
+     - The ring and shield checks ran only on library cells.
+     - medium
+     - konlay/check.py runs on every built GDS, and both faults are locked.
+     - Rings: ``make layout-check`` checks every GDS that ``make views`` builds, tests/test_check.py covers a closed ring, a 1 dbu gap on each layer, a ring around nothing, a missing and an unreadable GDS, and the ring_segment_removed fault passes in ``signoff run signoff/primitives.toml``. Shields: planned with shielded_route, and shield_strip_removed stands in signoff/pending.
+
+Second review
+-------------
+
+The second reading worked three cases through the plan by hand. All three hold for the plan as written, and none of the parts they concern is built yet. Their rules are in doc/ccia.rst and doc/vga.rst, and each case is named in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - #
+     - case
+     - rule added
+     - status
+   * - C1
+     - An ordinary electrode offset saturates the shared OTA. 20 mV on channel 1 asks ±2 V differential of Y, so both channels clip.
+     - An offset range of ±50 mV, a DC servo loop per channel with a corner below 1 Hz and its noise counted, and the tone and crosstalk benches rerun with full offset on either channel.
+     - Not built yet. The rows offset_gain_ch1 and offset_gain_ch2 of signoff/ccia.toml are printed, not yet binding, and the case is named in the pending row of gain_ch1.
+   * - C2
+     - At 18 dB the VGA must swing almost rail to rail, because the cross term reaches it unfiltered.
+     - A real low-pass of at least 20 dB at f1 between each CCIA output and its VGA, and a run of the CCIA driving the VGA at 18 dB with 4 mVpp on both channels.
+     - Not built yet. Named in the pending row vga:*.
+   * - C3
+     - The VGA's high-pass corner reaches 50 Hz at 85 °C with the CCIA's pseudo-resistor.
+     - A corner of 1 Hz or less at ff_hot for every code, and no lower than 0.01 Hz at ss_cold, both on the extracted VGA.
+     - Not built yet. Named in the pending row vga:*.

@@ -1,0 +1,64 @@
+# konlay
+
+konlay is a Python library of layout primitives for the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd, drawn from the kit's SG13_dev PCells). It carries its own common-centroid placement and routing, and it draws the one block we tape out with it: a two-channel capacitively-coupled chopper instrumentation amplifier (CCIA) for multichannel biopotential patches. Both channels share one OTA. Channel 1 is chopped at 10 kHz and channel 2 at 20 kHz, so each channel's signal returns to baseband only through its own output chopper. The source paper is "A 2-Channel -83.2dB Crosstalk 0.061mm² CCIA with an Orthogonal Frequency Chopping Technique" (ISSCC, paper 5.3).
+
+Every layout is generated from its schematic netlist. A changed schematic therefore rebuilds a matching layout.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows, the faults and the lock. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending. |
+| KLayout 0.30 (Python module `klayout`) | the kit's PCells and every generator |
+| Magic, netgen | extraction and LVS, run by `signoff` |
+| ngspice 45, xschem, OpenVAF | simulation, schematics and the Verilog-A model |
+| Python 3.11 with numpy, scipy, spicelib, pytest | the library, the sizing code and the tests |
+
+The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2`. Every Python package named above is served by PyPI, so none was replaced.
+
+## Set-up
+
+On a fresh machine with the tools above:
+
+```
+export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
+make setup
+```
+
+The main job builds every layout from its schematic, runs the layout check and then `signoff run` on every configuration:
+
+```
+make signoff
+```
+
+The tests:
+
+```
+make test
+```
+
+`make lock` copies the locked specification from the shared folder. CI never calls it, because the copies are committed and `signoff` compares them with the lock.
+
+## Layout
+
+| path | contents |
+|---|---|
+| konlay/ | tech (layers and rules), devices, primitives (cc_pair, guard_ring), netlist reader, layout check |
+| blocks/primitives/ | the schematics and generator of the signed-off primitive cells |
+| blocks/ota_input_stage/ | the OTA's NMOS and PMOS input pairs |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest, with tests/cases for inputs we write and tests/faults for planted bugs |
+| doc/ | the design review table and engineering notes |
+
+## Cells
+
+The figures are from `make signoff` on 2026-12-23 (report in build/signoff/primitives/report.json).
+
+| cell | contents | DRC | LVS | PEX | area (µm²) |
+|---|---|---|---|---|---|
+| guard_ring | one sg13_hv_nmos (w = 1 µm, l = 0.5 µm) with its gate contact, in a closed p+ ring | pass | pass | pass | 18.7 |
+| cc_pair_n | two sg13_hv_nmos of w = 4 µm, l = 0.5 µm, ng = 4, as ABBA units of two fingers with dummies, in a p+ ring | pass | pass | pass | 79.3 |
+| cc_pair_p | two sg13_hv_pmos of w = 20 µm, l = 2 µm, ng = 4, in two rows (AB over BA) with dummies, n-well with a closed n+ tap ring, p+ ring | pass | pass | pass | 511.0 |
+| ota_input_stage | the NMOS pair (w = 32 µm, l = 1 µm, ng = 8, ABBA) and the PMOS pair (w = 64 µm, l = 1 µm, ng = 16, two rows of four units) in one p+ ring | pass | pass | pass | 1234.9 |
+
+`signoff run signoff/primitives.toml` ends `SIGNOFF OPEN`: the cap_ratio row waits for the cap array and the shield_strip_removed fault for the shielded route. `signoff run signoff/ccia.toml` ends `SIGNOFF OPEN` with every row of the specification pending, because the CCIA is not drawn yet. signoff/pending gives each reason.
