@@ -15,7 +15,7 @@ def build(schematic=HERE / f"{NAME}.spice"):
     top = layout.create_cell(NAME)
 
     # PAIRS
-    nmos, nmos_nets = from_netlist(layout, circuit, "sg13_hv_nmos", units_per_device=2, rows=1)
+    nmos, nmos_nets = from_netlist(layout, circuit, "sg13_hv_nmos", units_per_device=4, rows=2)
     pmos, pmos_nets = from_netlist(layout, circuit, "sg13_hv_pmos", units_per_device=4, rows=2)
 
     # PLACEMENT
