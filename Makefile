@@ -6,7 +6,7 @@ GDS = build/gds/guard_ring.gds build/gds/cc_pair_n.gds build/gds/cc_pair_p.gds \
       build/gds/ota_input_stage.gds
 CONFIGS = primitives ccia
 
-.PHONY: setup lock views layout-check test signoff clean
+.PHONY: setup lock views sizing layout-check test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -18,6 +18,13 @@ lock:
 views:
 	$(PYTHON) blocks/primitives/layout.py build/gds
 	$(PYTHON) blocks/ota_input_stage/layout.py build/gds
+
+# Regenerates the committed sizing tables and the CCIA design table.
+sizing:
+	$(PYTHON) -m konlay.sizing.mos
+	$(PYTHON) -m konlay.sizing.pseudo
+	$(PYTHON) -m konlay.sizing.passives
+	$(PYTHON) blocks/ccia/sizing.py
 
 layout-check:
 	$(PYTHON) -m konlay.check $(GDS)

@@ -55,21 +55,21 @@ def header(corner, limits=LIMITS):
     ])
 
 
-def _spiceinit():
+def _spiceinit(seed):
     models = tech.kit_root() / "libs.tech" / "ngspice"
-    lines = [f"setcs sourcepath = ( $sourcepath {models / 'models'} )", "set num_threads=1"]
+    lines = [f"setcs sourcepath = ( $sourcepath {models / 'models'} )", "set num_threads=1", f"set rndseed={seed}"]
     for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
         lines.append(f"osdi '{models / 'osdi' / name}'")
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name="run"):
+def run(deck, folder, name="run", seed=1):
     """Runs one deck in its own folder on one thread and returns its raw traces by name."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(_spiceinit())
+    (folder / ".spiceinit").write_text(_spiceinit(seed))
     path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = {"OMP_NUM_THREADS": "1"}

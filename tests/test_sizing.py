@@ -1,0 +1,285 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from konlay import netlist
+from konlay.sizing import bridge, budgets, mos, passives, pseudo, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+FF = 1e-15
+
+
+def load_sizing():
+    spec = importlib.util.spec_from_file_location("ccia_sizing", ROOT / "blocks/ccia/sizing.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# GM/ID TABLES
+
+@pytest.mark.parametrize("model", mos.MODELS)
+def test_gm_id_in_weak_inversion_against_n_ut(model):
+    table = mos.Table.of(model, "tt")
+    rows = table._rows(2.0, 0.0)
+    low, high = (table.at_vgs(2.0, vgs) for vgs in (0.20, 0.30))
+    slope = math.log(high["id_um"] / low["id_um"]) / 0.10
+    middle = table.at_vgs(2.0, 0.25)
+    ut = budgets.thermal_voltage(27)
+    n = 1 / (slope * ut)
+    assert 1.1 < n < 1.8
+    assert middle["gm_id"] == pytest.approx(1 / (n * ut), rel=0.03)
+    assert rows[:, 4].max() == pytest.approx(1 / (n * ut), rel=0.05)
+
+
+@pytest.mark.parametrize("model", mos.MODELS)
+def test_gm_id_follows_temperature(model):
+    cold = mos.Table.of(model, "ss_cold")._rows(2.0, 0.0)[:, 4].max()
+    hot = mos.Table.of(model, "ff_hot")._rows(2.0, 0.0)[:, 4].max()
+    assert cold / hot == pytest.approx((85 + 273.15) / (-40 + 273.15), rel=0.15)
+
+
+def test_device_noise_against_noise_analysis(tmp_path):
+    table = mos.Table.of("sg13_hv_nmos", "tt")
+    point = table.at_vgs(2.0, 0.55)
+    # A noiseless 1 Ohm drain load keeps every other source out of the input-referred figure.
+    deck = "\n".join([
+        "* one device's input noise", spice.header("tt"),
+        f"XM1 d g 0 0 sg13_hv_nmos w={mos.WIDTH}u l=2u ng=1",
+        "Vg g 0 dc 0.55 ac 1", f"R1 d dd 1 noisy=0", f"Vd dd 0 {mos.VDS}",
+        ".noise v(d) Vg dec 1 1k 10k", ".end"]) + "\n"
+    traces = spice.run(deck, tmp_path / "noise", "noise")
+    frequency = np.real(traces["frequency"])
+    density = np.abs(traces["inoise_spectrum"]) * 1e9
+    assert np.interp(1e3, frequency, density) == pytest.approx(point["vn1k_nv"], rel=0.05)
+    assert np.interp(1e4, frequency, density) == pytest.approx(point["vn10k_nv"], rel=0.05)
+
+
+def test_table_lookups_out_of_range():
+    table = mos.Table.of("sg13_hv_pmos", "tt")
+    with pytest.raises(mos.TableError, match="gm/ID 100 at l=2.0 um"):
+        table.at_gm_id(2.0, 100)
+    with pytest.raises(mos.TableError, match="length 3.0 um is not in the table"):
+        table.at_gm_id(3.0, 15)
+    with pytest.raises(mos.TableError, match="vsb 2.0 V is outside"):
+        table.at_current(2.0, 1e-8, 2.0)
+
+
+def test_missing_and_garbled_tables(tmp_path):
+    with pytest.raises(mos.TableError, match="cannot read gm/ID table"):
+        mos.Table(tmp_path / "none.csv")
+    good = (mos.TABLES / "sg13_hv_nmos_tt.csv").read_text().splitlines()
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("\n".join(good[:5] + ["0,2,0.5,1e-9,abc,1,1,1,1,1,1,1,1"] + good[5:]) + "\n")
+    with pytest.raises(mos.TableError, match="is garbled"):
+        mos.Table(garbled)
+    short = tmp_path / "short.csv"
+    short.write_text("\n".join(good[:5] + ["0,2,0.5"]) + "\n")
+    with pytest.raises(mos.TableError, match="is garbled"):
+        mos.Table(short)
+    header = tmp_path / "header.csv"
+    header.write_text("vgs,id\n0.5,1e-9\n")
+    with pytest.raises(mos.TableError, match="the header is not"):
+        mos.Table(header)
+    with pytest.raises(mos.TableError, match="cannot read pseudo-resistor table"):
+        pseudo.load(tmp_path / "none.csv")
+    bad = tmp_path / "passives.csv"
+    bad.write_text("corner,rppd_ohm,cmim_f\ntt,-5218,1e-13\n")
+    with pytest.raises(mos.TableError, match="is garbled"):
+        passives.load(bad)
+
+
+# CORNERS AND NGSPICE
+
+def test_corners_come_from_the_specification():
+    table = spice.corners()
+    assert set(table) == {"tt", "ss_cold", "ff_hot"}
+    assert table["ss_cold"]["temp"] == -40 and table["ff_hot"]["cap"] == "bcs"
+    assert "mos_ss" in spice.header("ss_cold") and ".temp 85" in spice.header("ff_hot")
+    with pytest.raises(spice.SpiceError, match="no corner 'slow'"):
+        spice.header("slow")
+
+
+def test_missing_limits(tmp_path):
+    with pytest.raises(spice.SpiceError, match="cannot read the corners"):
+        spice.corners(tmp_path / "none.toml")
+
+
+def test_failed_simulation(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        spice.run("* broken\nXM1 d g 0 0 no_such_model w=1u l=1u\nVd d 0 1\n.op\n.end\n", tmp_path / "broken")
+
+
+# T-BRIDGE
+
+def test_bridge_hand_numbers():
+    assert bridge.cfb(100 * FF, 100 * FF, 800 * FF) == pytest.approx(10 * FF)
+    assert bridge.decibels(bridge.gain(1000 * FF, 100 * FF, 100 * FF, 800 * FF)) == pytest.approx(40.0)
+    # c3_halved: 35.6 dB; two bridges in parallel: 34 dB
+    assert bridge.decibels(bridge.gain(1000 * FF, 100 * FF, 100 * FF, 400 * FF)) == pytest.approx(35.56, abs=0.01)
+    assert bridge.decibels(1000 / 20) == pytest.approx(33.98, abs=0.01)
+    # 10 % of C3 on M raises the gain by 0.7 dB; 0.6 fF from Y to S costs 0.5 dB
+    mid = bridge.gain(1000 * FF, 100 * FF, 100 * FF, 800 * FF, cm=80 * FF) / bridge.gain(1000 * FF, 100 * FF, 100 * FF, 800 * FF)
+    assert bridge.decibels(mid) == pytest.approx(0.67, abs=0.02)
+    coupled = bridge.gain(1000 * FF, 100 * FF, 100 * FF, 800 * FF, cys=0.6 * FF) / bridge.gain(1000 * FF, 100 * FF, 100 * FF, 800 * FF)
+    assert bridge.decibels(coupled) == pytest.approx(-0.51, abs=0.02)
+
+
+def test_bridge_against_ac_analysis(tmp_path):
+    c1, c2, c3, cm, cin_total, cp = 100 * FF, 100 * FF, 800 * FF, 20 * FF, 2000 * FF, 700 * FF
+    deck = "\n".join([
+        "* T-bridge alone",
+        "Vy y 0 dc 0 ac 1",
+        f"C1 y m {c1}", f"C3 m 0 {c3}", f"Cm m 0 {cm}", f"C2 m s {c2}",
+        "Vs s 0 dc 0",  # S held at ground: the current into it gives Cfb
+        f"C1b y mb {c1}", f"C3b mb 0 {c3}", f"Cmb mb 0 {cm}", f"C2b mb sb {c2}",
+        f"Cs sb 0 {cin_total + cp}",  # S left free: its voltage over Y's is beta
+        "Rs sb 0 1e15", "Rm m 0 1e15", "Rmb mb 0 1e15",
+        ".ac lin 1 10k 10k", ".end"]) + "\n"
+    traces = spice.run(deck, tmp_path / "bridge", "bridge")
+    measured_cfb = abs(np.imag(traces["i(vs)"][0])) / (2 * math.pi * 1e4)
+    assert measured_cfb == pytest.approx(bridge.cfb(c1, c2, c3, cm), rel=1e-3)
+    measured_beta = abs(traces["sb"][0])
+    assert measured_beta == pytest.approx(bridge.beta(cin_total, cp, c1, c2, c3, cm), rel=1e-3)
+
+
+def test_bridge_rejects_negative_capacitance():
+    with pytest.raises(ValueError, match="c3 = -1e-13"):
+        bridge.cfb(100 * FF, 100 * FF, -100 * FF)
+
+
+# SETTLING AND PSEUDO-RESISTOR LOSS
+
+def first_order_transient(tau, frequency, hold, clock_edge_rate, periods=3, steps=40000):
+    """Y follows A*m(t) through one pole; the output m*Y is held for `hold` after every f2 edge."""
+    period = 1 / frequency
+    dt = period / steps
+    decay = math.exp(-dt / tau)
+    y = -1.0
+    edge_spacing = 1 / (2 * clock_edge_rate)
+    outputs = []
+    held = None
+    for index in range(periods * steps):
+        time = index * dt
+        sign = 1.0 if (time % period) < period / 2 else -1.0
+        y = sign + (y - sign) * decay
+        since_edge = time % edge_spacing
+        if since_edge < hold:
+            value = held if held is not None else sign * y
+        else:
+            value = sign * y
+            held = value
+        if index >= (periods - 1) * steps:
+            outputs.append(value)
+    return 1 - float(np.mean(outputs))
+
+
+def test_settling_without_hold_against_transient():
+    assert budgets.settling_loss(250e-9, 10e3) == pytest.approx(0.01)
+    simulated = first_order_transient(250e-9, 10e3, 0.0, 20e3)
+    assert simulated == pytest.approx(0.01, rel=0.03)
+
+
+@pytest.mark.parametrize("frequency", [10e3, 20e3])
+def test_settling_with_hold_against_transient(frequency):
+    tau, hold = 500e-9, 1 / 640e3
+    simulated = first_order_transient(tau, frequency, hold, 20e3)
+    assert simulated == pytest.approx(budgets.settling_loss(tau, frequency, hold), rel=0.05)
+
+
+def test_slower_channel_loses_more():
+    loss1 = budgets.settling_loss(400e-9, 10e3, 1 / 640e3)
+    loss2 = budgets.settling_loss(400e-9, 20e3, 1 / 640e3)
+    assert budgets.systematic(loss1, loss2) > 0
+    assert budgets.systematic(loss2, loss1) == pytest.approx(-budgets.systematic(loss1, loss2), rel=0.01)
+
+
+def test_pseudo_resistor_loss_hand_numbers():
+    # 8 GOhm on 10 fF: channel 1 loses 3.2 %, channel 2 0.8 %
+    assert budgets.pseudo_resistor_loss(8e9, 10 * FF, 10e3) == pytest.approx(0.032, abs=0.001)
+    assert budgets.pseudo_resistor_loss(8e9, 10 * FF, 20e3) == pytest.approx(0.008, abs=0.0005)
+
+
+def test_pseudo_resistor_noise_is_thermal():
+    rows = pseudo.load()
+    # At ss_cold the resistance sits on a numerical floor, so only tt and ff_hot are compared.
+    for corner in ("tt", "ff_hot"):
+        for length in pseudo.LENGTHS:
+            row = rows[(corner, length)]
+            assert row["noise_a"] == pytest.approx(row["thermal_a"], rel=0.05)
+
+
+# MISMATCH
+
+def test_cap_sigma_against_kit_model(tmp_path):
+    side = 8.11
+    count = 300
+    lines = ["* cap_cmim mismatch", ".lib cornerCAP.lib cap_typ_mismatch"]
+    for index in range(count):
+        lines += [f"XC{index} a{index} 0 cap_cmim w={side}u l={side}u", f"V{index} a{index} 0 dc 0 ac 1"]
+    lines += [".ac lin 1 1meg 1meg", ".end"]
+    traces = spice.run("\n".join(lines) + "\n", tmp_path / "mismatch", "mismatch", seed=11)
+    values = np.array([abs(np.imag(traces[f"i(v{index})"][0])) for index in range(count)])
+    assert values.std() / values.mean() == pytest.approx(budgets.unit_sigma(side * side), rel=0.12)
+
+
+def test_ratio_sigma_hand_number():
+    unit = budgets.unit_sigma(65.8)
+    assert unit == pytest.approx(0.00123, rel=0.01)
+    assert 3 * budgets.ratio_sigma(unit, 10, 10) == pytest.approx(0.00166, rel=0.02)
+
+
+# PICKS AND VERDICTS
+
+def test_worst_in_both_orders():
+    assert budgets.worst({"tt": 1.0, "ff_hot": 3.0}, "max") == budgets.worst({"ff_hot": 3.0, "tt": 1.0}, "max") == "ff_hot"
+    assert budgets.worst({"tt": 1.0, "ss_cold": 0.5}, "min") == budgets.worst({"ss_cold": 0.5, "tt": 1.0}, "min") == "ss_cold"
+    with pytest.raises(ValueError):
+        budgets.worst({}, "max")
+    with pytest.raises(ValueError):
+        budgets.worst({"tt": 1.0}, "largest")
+
+
+def test_verdict_just_past_each_limit():
+    assert budgets.verdict(30.0, high=30.0) == "meets"
+    assert budgets.verdict(30.001, high=30.0) == "FAILS"
+    assert budgets.verdict(32.0, low=32.0) == "meets"
+    assert budgets.verdict(31.999, low=32.0) == "FAILS"
+    assert budgets.verdict(float("nan"), high=1.0).startswith("FAILS")
+
+
+# DESIGN TABLE
+
+def test_design_table_flags_a_budget_past_its_limit():
+    sizing = load_sizing()
+    _text, figures, failures = sizing.table(sizing.Design(branch_ratio=20.0))
+    assert figures["ff_hot"]["avdd_ua"] > 30 >= figures["tt"]["avdd_ua"]
+    assert "AVDD current at ff_hot" in failures and "AVDD current at tt" not in failures
+
+
+def test_committed_design_table_is_current():
+    sizing = load_sizing()
+    text, _figures, failures = sizing.table(sizing.Design())
+    assert (ROOT / "blocks/ccia/design_table.md").read_text() == text
+    assert failures == []
+
+
+def test_input_stage_schematic_follows_the_design():
+    design = load_sizing().Design()
+    circuit = netlist.read(ROOT / "blocks/ota_input_stage/ota_input_stage.spice", "ota_input_stage")
+    for name, device in (("XMN1", design.input_n), ("XMN2", design.input_n), ("XMP1", design.input_p), ("XMP2", design.input_p)):
+        params = circuit.instance(name).params
+        assert float(params["w"].rstrip("u")) == device.width
+        assert float(params["l"].rstrip("u")) == device.length
+        assert int(params["ng"]) == device.fingers
+
+
+def test_committed_tables_are_current(tmp_path):
+    mos.main(["--out", str(tmp_path), "--work", str(tmp_path / "work" / "mos")])
+    pseudo.main(["--out", str(tmp_path), "--work", str(tmp_path / "work" / "pseudo")])
+    passives.main(["--out", str(tmp_path), "--work", str(tmp_path / "work" / "passives")])
+    for committed in sorted(mos.TABLES.glob("*.csv")):
+        assert (tmp_path / committed.name).read_text() == committed.read_text(), committed.name
