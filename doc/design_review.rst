@@ -19,17 +19,17 @@ First review
      - Settling skew between the channels hides the Cin fault.
      - high
      - Both output choppers hold for one CLK period after every f2 edge. The residual systematic term is held within ±0.3 % at every corner.
-     - Planned: the settling term 4·τ·f and the residual after the hold in blocks/ccia/sizing.py at every corner, then the tone bench (mismatch_corners) on the schematic. Nothing runs yet.
+     - The design table (blocks/ccia/design_table.md) gives the settling loss after the hold and the systematic (G1 − G2)/G1 at every corner, 0.063 % at worst. tests/test_sizing.py compares the settling term with a time-stepped first-order model with and without the hold, and fails when the committed table is stale or any budget in it fails. Planned: the tone bench (mismatch_corners) on the schematic.
    * - R2
      - Meeting 0.3 % by bandwidth alone breaks the 30 µA row.
      - high
      - τ is sized only for the residual after the hold window, and the AVDD current is budgeted at ff_hot.
-     - Planned: the AVDD current line of the design table in blocks/ccia/sizing.py, then supply_current on the tone bench. Nothing runs yet.
+     - The design table's AVDD current line, 22.7 µA at ff_hot, with the bias rising 34 % from tt. tests/test_sizing.py shows that a design just over the budget at ff_hot is flagged. Planned: supply_current on the tone bench.
    * - R3
      - The bias_mirror_on_dvdd fault cannot fail the psrr row.
      - high
      - Analysis of every AVDD path, and schematic runs of both copies. If the row cannot see the fault, it stays a listed miss and an own rail check of the extracted netlist is added as a second fault entry.
-     - Planned: the PSRR analysis in doc/, and the quiet bench on both copies at schematic level. Nothing runs yet. The fault stands in signoff/pending.
+     - The analysis is written in doc/psrr.rst and predicts that the row cannot see the fault. Planned: the quiet bench on both copies at schematic level. The fault stands in signoff/pending.
    * - R4
      - CI cannot end in 60 minutes with eight benches at three corners.
      - high
@@ -39,17 +39,17 @@ First review
      - The input pairs' Cgd would sit on the feedback path.
      - high
      - Cascoded input pairs, Y to S coupling of 0.2 fF at most, S on shielded routes with a VSS strip towards Y.
-     - Partly: ota_input_stage (the input pairs alone) is signed off in signoff/primitives.toml. Planned: the cascodes in the OTA schematic, the extracted Y to S capacitance in the sizing table, and the shield part of the layout check with its fault.
+     - Partly: ota_input_stage (the input pairs alone) is signed off in signoff/primitives.toml. The design table carries the cascodes' headroom and the Y to S budget (0.2 fF costs 0.17 dB), and tests/test_sizing.py checks that 0.6 fF costs 0.5 dB. Planned: the cascodes in the OTA schematic, the extracted Y to S capacitance, and the shield part of the layout check with its fault.
    * - R6
      - The pseudo-resistor at ff_hot is too small.
      - high
      - 32 GΩ or more at ff_hot, tabulated at every corner.
-     - Planned: the pseudo-resistor sweep in konlay/sizing at tt, ss_cold and ff_hot. Nothing runs yet.
+     - konlay/sizing/tables/pseudo_resistor.csv at every corner, and the design table's pseudo-resistor, loss and noise lines (264 GΩ at ff_hot). tests/test_sizing.py checks the loss model against the review's 3.2 % and 0.8 % at 8 GΩ, and the simulated noise against 4kT/R.
    * - R7
      - The T-bridge mid node has no DC path.
      - high
      - A pseudo-resistor from M to S, and the netlist reader flags any net joined by capacitors alone. No rshunt in any bench.
-     - Planned: the capacitor-only net check in konlay/netlist.py with its tests (a net of capacitors alone fails, the same net with a pseudo-resistor passes). The reader exists and is tested; the check does not yet.
+     - Partly: the sizing counts the pseudo-resistor from M to S in the noise, and the design table shows how long S takes to find its DC level (over an hour at ss_cold, so the schematic needs a start-up reset). Planned: the capacitor-only net check in konlay/netlist.py with its tests (a net of capacitors alone fails, the same net with a pseudo-resistor passes).
    * - R8
      - The frozen-chopper noise bench has no defined phase.
      - high
