@@ -37,18 +37,25 @@ The tests:
 make test
 ```
 
+`make sizing` rebuilds the device tables with ngspice and the CCIA design table from them. Both are committed, and the tests fail when they are stale.
+
 `make lock` copies the locked specification from the shared folder. CI never calls it, because the copies are committed and `signoff` compares them with the lock.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| konlay/ | tech (layers and rules), devices, primitives (cc_pair, guard_ring), netlist reader, layout check |
+| konlay/ | tech (layers and rules), devices, primitives (cc_pair, guard_ring), netlist reader, layout check, sizing (gm/ID, pseudo-resistor and passive tables, T-bridge equations, budgets) |
+| blocks/ccia/ | sizing.py and the design table it writes |
 | blocks/primitives/ | the schematics and generator of the signed-off primitive cells |
 | blocks/ota_input_stage/ | the OTA's NMOS and PMOS input pairs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, with tests/cases for inputs we write and tests/faults for planted bugs |
-| doc/ | the design review table and engineering notes |
+| doc/ | the design review table and engineering notes (sizing, supply rejection, CCIA and VGA rules) |
+
+## Sizing
+
+blocks/ccia/design_table.md gives every budget of the plan at tt, ss_cold and ff_hot, from `python3 blocks/ccia/sizing.py`. Every line with a limit is met. The tightest are the input noise at 10 kHz (51.8 nV/√Hz at ff_hot against 60) and 1/β (280 against the plan's 300). doc/sizing.rst explains the models and lists what the plan did not budget.
 
 ## Cells
 
@@ -59,6 +66,6 @@ The figures are from `make signoff` on 2026-12-23 (report in build/signoff/primi
 | guard_ring | one sg13_hv_nmos (w = 1 µm, l = 0.5 µm) with its gate contact, in a closed p+ ring | pass | pass | pass | 18.7 |
 | cc_pair_n | two sg13_hv_nmos of w = 4 µm, l = 0.5 µm, ng = 4, as ABBA units of two fingers with dummies, in a p+ ring | pass | pass | pass | 79.3 |
 | cc_pair_p | two sg13_hv_pmos of w = 20 µm, l = 2 µm, ng = 4, in two rows (AB over BA) with dummies, n-well with a closed n+ tap ring, p+ ring | pass | pass | pass | 511.0 |
-| ota_input_stage | the NMOS pair (w = 32 µm, l = 1 µm, ng = 8, ABBA) and the PMOS pair (w = 64 µm, l = 1 µm, ng = 16, two rows of four units) in one p+ ring | pass | pass | pass | 1234.9 |
+| ota_input_stage | the NMOS pair (w = 256 µm, l = 1 µm, ng = 32) and the PMOS pair (w = 200 µm, l = 1 µm, ng = 32), each in two rows of four units (AB AB over BA BA), in one p+ ring | pass | pass | pass | 2580 |
 
 `signoff run signoff/primitives.toml` ends `SIGNOFF OPEN`: the cap_ratio row waits for the cap array and the shield_strip_removed fault for the shielded route. `signoff run signoff/ccia.toml` ends `SIGNOFF OPEN` with every row of the specification pending, because the CCIA is not drawn yet. signoff/pending gives each reason.
