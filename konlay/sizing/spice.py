@@ -71,7 +71,9 @@ def run(deck, folder, name="run", seed=1):
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(_spiceinit(seed))
     path = folder / f"{name}.sp"
-    path.write_text(deck)
+    # The seed in .spiceinit alone leaves agauss() in .param lines drawn from the clock.
+    title, _newline, body = deck.partition("\n")
+    path.write_text(f"{title}\n.options seed={seed}\n{body}")
     environment = {"OMP_NUM_THREADS": "1"}
     saved = {key: os.environ.get(key) for key in environment}
     os.environ.update(environment)
