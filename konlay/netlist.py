@@ -78,6 +78,19 @@ def _instance(words, number, source):
 
 def read(path, cell=None):
     """The subcircuit `cell` (default: the only one) of a SPICE or xschem netlist."""
+    circuits = read_all(path)
+    if cell is None:
+        if len(circuits) != 1:
+            raise NetlistError(f"{path} holds {len(circuits)} subcircuits: name the cell")
+        return next(iter(circuits.values()))
+    try:
+        return circuits[cell.lower()]
+    except KeyError:
+        raise NetlistError(f"{path} has no .subckt {cell}") from None
+
+
+def read_all(path):
+    """Every subcircuit of a netlist, by lower-case name."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -108,11 +121,62 @@ def read(path, cell=None):
         raise NetlistError(f"{path}: .subckt {current.name} has no .ends")
     if not circuits:
         raise NetlistError(f"{path}: no .subckt found")
-    if cell is None:
-        if len(circuits) != 1:
-            raise NetlistError(f"{path} holds {len(circuits)} subcircuits: name the cell")
-        return next(iter(circuits.values()))
-    try:
-        return circuits[cell.lower()]
-    except KeyError:
-        raise NetlistError(f"{path} has no .subckt {cell}") from None
+    return circuits
+
+
+# DC PATHS
+# What each terminal of a kit device gives its net at DC: "dc" conducts (a channel end,
+# a junction, a resistor end), "open" does not (a capacitor plate, a gate).
+KIT_TERMINALS = {
+    "sg13_hv_nmos": ("dc", "open", "dc", "dc"),
+    "sg13_hv_pmos": ("dc", "open", "dc", "dc"),
+    "cap_cmim": ("open", "open"),
+    "rppd": ("dc", "dc", "dc"),
+    "ptap1": ("dc", "dc"),
+    "ntap1": ("dc", "dc"),
+}
+ELEMENT_TERMINALS = {"c": ("open", "open"), "r": ("dc", "dc"), "m": ("dc", "open", "dc", "dc")}
+
+
+def floating_nets(circuits, cell):
+    """Nets of `cell` that only capacitors and gates touch, so nothing sets their DC level.
+
+    `circuits` is what read_all returns; a call of another subcircuit in it counts a port
+    as a DC path only when the port's own net inside has one.
+    """
+    return sorted(_analyse(circuits, cell.lower(), {}, ())[1])
+
+
+def _analyse(circuits, name, memo, stack):
+    """(kind of each port, floating inner nets) of one subcircuit."""
+    if name in memo:
+        return memo[name]
+    if name in stack:
+        raise NetlistError(f"subcircuit {name} instantiates itself")
+    circuit = circuits[name]
+    conducts = {}
+    for item in circuit.instances:
+        kinds = _terminal_kinds(circuits, item, memo, stack + (name,))
+        for node, kind in zip(item.nodes, kinds):
+            conducts[node] = conducts.get(node, False) or kind == "dc"
+    ports = tuple("dc" if conducts.get(port, False) else "open" for port in circuit.ports)
+    floating = {node for node, dc in conducts.items()
+                if not dc and node not in circuit.ports and node != "0"}
+    memo[name] = (ports, floating)
+    return memo[name]
+
+
+def _terminal_kinds(circuits, item, memo, stack):
+    letter = item.name[0].lower()
+    if letter in ELEMENT_TERMINALS:
+        kinds = ELEMENT_TERMINALS[letter]
+    elif item.model.lower() in KIT_TERMINALS:
+        kinds = KIT_TERMINALS[item.model.lower()]
+    elif item.model.lower() in circuits:
+        kinds = _analyse(circuits, item.model.lower(), memo, stack)[0]
+    else:
+        raise NetlistError(f"{item.name}: cannot tell the DC paths of {item.model}, which is neither "
+                           f"a kit device konlay knows nor a subcircuit of the netlist")
+    if len(kinds) != len(item.nodes):
+        raise NetlistError(f"{item.name}: {item.model} has {len(kinds)} terminals, the line gives {len(item.nodes)}")
+    return kinds

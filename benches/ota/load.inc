@@ -1,0 +1,12 @@
+* Loads of the OTA in the CCIA, one side each: the T-bridge, both output
+* choppers' switches and both output pins through them.
+C1p yn mp 100f
+C3p mp 0 800f
+C2p mp sp 100f
+C1n yp mn 100f
+C3n mn 0 800f
+C2n mn sn 100f
+Cswp yp 0 20f
+Cswn yn 0 20f
+Cpinp yp 0 0.4p
+Cpinn yn 0 0.4p
