@@ -1,5 +1,6 @@
 * Loads of the OTA in the CCIA, one side each: the T-bridge, both output
-* choppers' switches and both output pins through them.
+* choppers' switches and both output pins through them. The 1 TOhm noiseless
+* resistors stand in for the pseudo-resistors from M to S.
 C1p yn mp 100f
 C3p mp 0 800f
 C2p mp sp 100f
@@ -10,3 +11,5 @@ Cswp yp 0 20f
 Cswn yn 0 20f
 Cpinp yp 0 0.4p
 Cpinn yn 0 0.4p
+Rmsp mp sp 1T noisy=0
+Rmsn mn sn 1T noisy=0

@@ -1,12 +1,19 @@
-* OTA input noise alone, open loop with the CCIA's loads
+* OTA input noise alone, open loop above 1 Hz, with the CCIA's loads
 $header
+.options gmin=1e-18 abstol=1e-18
 .include $ota
 .include $bench/load.inc
 Vdd avdd 0 3.3
 Vsig sig 0 dc 0 ac 1
 Vcm cm 0 1.65
-Ep sp cm sig 0 0.5
-En sn cm sig 0 -0.5
+Ep dp 0 sig 0 0.5
+En dn 0 sig 0 -0.5
+* 1 F couplings and 1 TOhm returns put S at the output common mode, as in the CCIA
+Cbp dp sp 1
+Cbn dn sn 1
+Rfp yn sp 1T noisy=0
+Rfn yp sn 1T noisy=0
 XOTA sp sn yp yn avdd 0 ota
+.nodeset v(sp)=1.62 v(sn)=1.62 v(yp)=1.62 v(yn)=1.62
 .noise v(yp,yn) Vsig dec 10 100 100k
 .end

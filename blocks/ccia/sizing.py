@@ -32,12 +32,14 @@ class Design:
     # OTA
     input_n: Device = field(default_factory=lambda: Device(256.0, 1.0, 32))
     input_p: Device = field(default_factory=lambda: Device(200.0, 1.0, 32))
-    cascode_length: float = 2.0
-    cascode_gm_id: float = 15.0
+    # The nmos cascode is long: its own gain divides the input pair's Cgd, which would
+    # otherwise couple Y to S (0.3 fF at l = 2 um in the OTA bench).
+    cascode_n: Device = field(default_factory=lambda: Device(128.0, 8.0, 16))
+    cascode_p: Device = field(default_factory=lambda: Device(112.0, 2.0, 14))
     tail_length: float = 4.0
     tail_gm_id: float = 8.0
     branch_ratio: float = 14.0        # OTA branch current over the reference
-    auxiliary_ratio: float = 6.0      # bias core, cascode bias and CMFB branches, in reference currents
+    auxiliary_ratio: float = 9.0      # bias core 3, cascode bias 2, CMFB 4, in reference currents
     input_vds_margin: float = 0.1     # V over vdsat, set by the cascode bias
     pmos_well_on_avdd: bool = True    # the body effect lifts the pmos sources and gives the cascode room
     # BIAS: constant-gm, I = n UT ln(K) / R
@@ -122,8 +124,9 @@ def evaluate(design, corner, pseudo_rows=None, passive_rows=None):
     figures["slew_ns"] = 2 * design.swing * load / branch * 1e9
 
     # LOOP GAIN
-    cascode_n = nmos.at_gm_id(design.cascode_length, design.cascode_gm_id, 1.0)
-    cascode_p = pmos.at_gm_id(design.cascode_length, design.cascode_gm_id, 1.0 if design.pmos_well_on_avdd else 0.0)
+    cascode_n = nmos.at_current(design.cascode_n.length, branch / design.cascode_n.width, 1.0)
+    cascode_p = pmos.at_current(design.cascode_p.length, branch / design.cascode_p.width,
+                                1.0 if design.pmos_well_on_avdd else 0.0)
     rout_n = cascode_n["gm_gds"] * n_point["gm_gds"] / gm_n
     rout_p = cascode_p["gm_gds"] * p_point["gm_gds"] / gm_p
     rout = rout_n * rout_p / (rout_n + rout_p)

@@ -12,6 +12,9 @@ from .. import tech
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ccia.limits.toml"
+# ngspice reports these as warnings and still writes a raw file of a wrong solution.
+# A failed gmin stepping is not among them, because source stepping follows it.
+FATAL = r"\berror\b|singular matrix|source stepping failed|timestep too small|no convergence"
 HANG = 600  # s, only to stop a hung ngspice; a run here takes well under a second
 
 
@@ -86,7 +89,7 @@ def run(deck, folder, name="run", seed=1):
             else:
                 os.environ[key] = value
     log = (folder / f"{name}.log").read_text(errors="replace") if (folder / f"{name}.log").exists() else ""
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    errors = [line for line in log.splitlines() if re.search(FATAL, line, re.IGNORECASE)]
     raw = folder / f"{name}.raw"
     if code != 0 or errors or not raw.exists():
         detail = errors[0] if errors else f"exit code {code}" if code else "no raw file"

@@ -6,7 +6,7 @@ Made by `python3 blocks/ccia/sizing.py` from the tables in konlay/sizing/tables,
 |---|---|---|---|---|---|---|---|
 | reference current | 0.5 | 0.35 | 0.669 | uA |  |  | constant-gm, rppd |
 | OTA branch current | 7 | 4.91 | 9.37 | uA |  |  | per side |
-| AVDD current | 17 | 11.9 | 22.7 | uA | <= 30 | meets | budget at ff_hot |
+| AVDD current | 18.5 | 13 | 24.8 | uA | <= 30 | meets | budget at ff_hot |
 | gm/ID of the nmos input | 28.5 | 36.5 | 23.8 | 1/V |  |  |  |
 | gm/ID of the pmos input | 21.4 | 27.5 | 17.8 | 1/V |  |  |  |
 | Gm per side | 350 | 314 | 390 | uS |  |  | gm_n + gm_p |
@@ -17,10 +17,10 @@ Made by `python3 blocks/ccia/sizing.py` from the tables in konlay/sizing/tables,
 | GBW | 103 | 91 | 117 | MHz |  |  |  |
 | closed-loop tau | 418 | 462 | 381 | ns |  |  |  |
 | slew time of 2x the swing | 30.9 | 44.8 | 22.7 | ns | <= 1562.5 | meets | inside the hold window |
-| DC gain | 89.8 | 88.9 | 90.5 | dB |  |  | cascoded |
-| loop gain magnitude at 20 kHz | 18.8 | 17 | 20.6 |  |  |  |  |
-| loop gain magnitude at 60 kHz | 6.34 | 5.73 | 6.95 |  |  |  |  |
-| gain error of the 20 kHz fundamental from loop gain | -0.0875 | -0.0962 | -0.0821 | dB | -0.3 to 0.3 | meets |  |
+| DC gain | 100 | 100 | 99.6 | dB |  |  | cascoded |
+| loop gain magnitude at 20 kHz | 19 | 17.2 | 20.8 |  |  |  |  |
+| loop gain magnitude at 60 kHz | 6.35 | 5.74 | 6.96 |  |  |  |  |
+| gain error of the 20 kHz fundamental from loop gain | -0.0346 | -0.0362 | -0.0352 | dB | -0.3 to 0.3 | meets |  |
 | settling loss, channel 1 | 0.0398 | 0.063 | 0.0253 | % |  |  | after the hold |
 | settling loss, channel 2 | 0.0796 | 0.126 | 0.0505 | % |  |  | after the hold |
 | pseudo-resistor loss, channel 1 | 2e-07 | 4.33e-11 | 0.00355 | % |  |  |  |
@@ -41,7 +41,7 @@ Made by `python3 blocks/ccia/sizing.py` from the tables in konlay/sizing/tables,
 | input noise at 10 kHz | 46.8 | 42.2 | 51.8 | nV/rtHz | <= 60 | meets | noise rows |
 | headroom, pmos tail | 535 | 459 | 609 | mV | >= 0 | meets | VDS - vdsat |
 | headroom, pmos input | 100 | 100 | 100 | mV | >= 0 | meets |  |
-| headroom, pmos cascode | 388 | 510 | 272 | mV | >= 0 | meets | Y at 1.65 V + swing |
-| headroom, nmos cascode | 230 | 341 | 122 | mV | >= 0 | meets | Y at 1.65 V - swing |
+| headroom, pmos cascode | 390 | 529 | 259 | mV | >= 0 | meets | Y at 1.65 V + swing |
+| headroom, nmos cascode | 229 | 358 | 104 | mV | >= 0 | meets | Y at 1.65 V - swing |
 | headroom, nmos input | 100 | 100 | 100 | mV | >= 0 | meets |  |
 | headroom, nmos tail | 661 | 587 | 733 | mV | >= 0 | meets |  |
