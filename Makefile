@@ -6,7 +6,7 @@ GDS = build/gds/guard_ring.gds build/gds/cc_pair_n.gds build/gds/cc_pair_p.gds \
       build/gds/ota_input_stage.gds
 CONFIGS = primitives ccia
 
-.PHONY: setup lock netlists views sizing layout-check test signoff clean
+.PHONY: setup lock netlists views sizing benches layout-check test signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -e .
@@ -39,6 +39,10 @@ sizing:
 	$(PYTHON) -m konlay.sizing.pseudo
 	$(PYTHON) -m konlay.sizing.passives
 	$(PYTHON) blocks/ccia/sizing.py
+
+# Characterises the OTA at every corner and rewrites doc/ota_table.md.
+benches: netlists
+	$(PYTHON) benches/ota/run.py
 
 layout-check:
 	$(PYTHON) -m konlay.check $(GDS)

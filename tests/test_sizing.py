@@ -283,3 +283,12 @@ def test_committed_tables_are_current(tmp_path):
     passives.main(["--out", str(tmp_path), "--work", str(tmp_path / "work" / "passives")])
     for committed in sorted(mos.TABLES.glob("*.csv")):
         assert (tmp_path / committed.name).read_text() == committed.read_text(), committed.name
+
+
+def test_ngspice_log_problems():
+    rescued = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    assert spice.problems("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n") == []
+    assert spice.problems(rescued) == []
+    assert spice.problems("Warning: source stepping failed\nNote: Transient op started\nWarning: Transient op failed\n") != []
+    assert spice.problems("Warning: singular matrix:  check node mp\n") == ["Warning: singular matrix:  check node mp"]
+    assert spice.problems("Error: unknown subckt: xota\n") != []

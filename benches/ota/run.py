@@ -174,7 +174,7 @@ ROWS = [
 
 # Why a measured figure differs from the sizing by more than 20 %
 REASONS = {
-    "gbw_mhz": "the nmos cascode's 1024 um2 of gate puts a pole near 15 MHz on its source, so above it only the "
+    "gbw_mhz": "the nmos cascode's 1024 um2 of gate puts a pole near 10 MHz on its source, so above it only the "
                "pmos half of Gm drives Y; the loop crosses over near 0.33 MHz, far below that pole",
     "tau_ns": "the loop crosses over about 12 % below the sizing's beta times GBW, and the second pole at the "
               "nmos cascode's source slows the step by another 8 %",

@@ -13,8 +13,10 @@ from .. import tech
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ccia.limits.toml"
 # ngspice reports these as warnings and still writes a raw file of a wrong solution.
-# A failed gmin stepping is not among them, because source stepping follows it.
-FATAL = r"\berror\b|singular matrix|source stepping failed|timestep too small|no convergence"
+# A failed gmin stepping is not among them, because source stepping follows it, and
+# failed source stepping counts only when the transient operating point after it fails too.
+FATAL = r"\berror\b|singular matrix|timestep too small|no convergence|transient op failed"
+RESCUED = "transient op finished successfully"
 HANG = 600  # s, only to stop a hung ngspice; a run here takes well under a second
 
 
@@ -89,12 +91,24 @@ def run(deck, folder, name="run", seed=1):
             else:
                 os.environ[key] = value
     log = (folder / f"{name}.log").read_text(errors="replace") if (folder / f"{name}.log").exists() else ""
-    errors = [line for line in log.splitlines() if re.search(FATAL, line, re.IGNORECASE)]
+    errors = problems(log)
     raw = folder / f"{name}.raw"
     if code != 0 or errors or not raw.exists():
         detail = errors[0] if errors else f"exit code {code}" if code else "no raw file"
         raise SpiceError(f"ngspice failed on {path}: {detail}")
     return read_raw(raw)
+
+
+def problems(log):
+    """Lines of an ngspice log that make its results unusable."""
+    lines = log.splitlines()
+    found = [line for line in lines if re.search(FATAL, line, re.IGNORECASE)]
+    for index, line in enumerate(lines):
+        if "source stepping failed" in line.lower():
+            following = " ".join(lines[index + 1:index + 4]).lower()
+            if RESCUED not in following:
+                found.append(line)
+    return found
 
 
 def _short(name):

@@ -17,7 +17,7 @@ Made by `python3 benches/ota/run.py` on blocks/ota/ota.spice, which xschem write
 | gain at 60 kHz | 63.8 | 63.2 | 64.5 |  |  |  |  | dB |  |  |  |
 | phase at 60 kHz | -89.3 | -89.5 | -89 |  |  |  |  | deg |  |  |  |
 | GBW from the gain at 20 kHz | 92.4 | 86.3 | 101 | 103 | 91 | 117 | 14 % | MHz |  |  |  |
-| unity-gain frequency | 52.9 | 48.4 | 58.7 | 103 | 91 | 117 | 50 % | MHz |  |  | the nmos cascode's 1024 um2 of gate puts a pole near 15 MHz on its source, so above it only the pmos half of Gm drives Y; the loop crosses over near 0.33 MHz, far below that pole |
+| unity-gain frequency | 52.9 | 48.4 | 58.7 | 103 | 91 | 117 | 50 % | MHz |  |  | the nmos cascode's 1024 um2 of gate puts a pole near 10 MHz on its source, so above it only the pmos half of Gm drives Y; the loop crosses over near 0.33 MHz, far below that pole |
 | loop crossover in the CCIA's beta | 335 | 313 | 363 |  |  |  |  | kHz |  |  |  |
 | phase margin | 88.5 | 88.5 | 88.5 |  |  |  |  | deg | >= 60 | meets |  |
 | loop gain magnitude at 20 kHz | 16.7 | 15.6 | 18.1 | 19 | 17.2 | 20.8 | 13 % |  |  |  |  |
@@ -47,10 +47,10 @@ Run time of each bench, in seconds, on one thread:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| op | 0.4 | 0.2 | 0.2 |
-| loop | 0.2 | 0.3 | 0.3 |
-| step | 8.6 | 7.2 | 8.1 |
-| noise | 0.3 | 0.3 | 0.1 |
-| otanoise | 0.2 | 0.2 | 0.2 |
-| cmfb | 9.7 | 8.1 | 8.7 |
-| startup | 1.6 | 1.5 | 1.6 |
+| op | 0.3 | 0.3 | 0.2 |
+| loop | 0.2 | 0.2 | 0.2 |
+| step | 8.6 | 8.8 | 10.1 |
+| noise | 0.2 | 0.3 | 0.2 |
+| otanoise | 0.2 | 0.3 | 0.2 |
+| cmfb | 8.4 | 8.1 | 9.7 |
+| startup | 1.6 | 1.6 | 1.7 |
