@@ -19,12 +19,12 @@ First review
      - Settling skew between the channels hides the Cin fault.
      - high
      - Both output choppers hold for one CLK period after every f2 edge. The residual systematic term is held within ±0.3 % at every corner.
-     - The design table (blocks/ccia/design_table.md) gives the settling loss after the hold and the systematic (G1 − G2)/G1 at every corner, 0.063 % at worst. tests/test_sizing.py compares the settling term with a time-stepped first-order model with and without the hold, and fails when the committed table is stale or any budget in it fails. Planned: the tone bench (mismatch_corners) on the schematic.
+     - The design table (blocks/ccia/design_table.md) gives the settling loss after the hold and the systematic (G1 − G2)/G1 at every corner, 0.063 % at worst, and the OTA's measured τ gives 0.13 % at ss_cold (doc/ota_table.md). tests/test_sizing.py compares the settling term with a time-stepped first-order model with and without the hold, and fails when the committed table is stale or any budget in it fails. Planned: the tone bench (mismatch_corners) on the schematic.
    * - R2
      - Meeting 0.3 % by bandwidth alone breaks the 30 µA row.
      - high
      - τ is sized only for the residual after the hold window, and the AVDD current is budgeted at ff_hot.
-     - The design table's AVDD current line, 22.7 µA at ff_hot, with the bias rising 34 % from tt. tests/test_sizing.py shows that a design just over the budget at ff_hot is flagged. Planned: supply_current on the tone bench.
+     - The design table's AVDD current line, 24.8 µA at ff_hot, with the bias rising 34 % from tt, and the OTA's measured 24.4 µA at ff_hot in doc/ota_table.md (``make benches``). tests/test_sizing.py and tests/test_ota.py show that a figure just over 30 µA is flagged, and test_reference_against_the_bias_equation checks the bias current. Planned: supply_current on the tone bench of the whole CCIA.
    * - R3
      - The bias_mirror_on_dvdd fault cannot fail the psrr row.
      - high
@@ -39,7 +39,7 @@ First review
      - The input pairs' Cgd would sit on the feedback path.
      - high
      - Cascoded input pairs, Y to S coupling of 0.2 fF at most, S on shielded routes with a VSS strip towards Y.
-     - Partly: ota_input_stage (the input pairs alone) is signed off in signoff/primitives.toml. The design table carries the cascodes' headroom and the Y to S budget (0.2 fF costs 0.17 dB), and tests/test_sizing.py checks that 0.6 fF costs 0.5 dB. Planned: the cascodes in the OTA schematic, the extracted Y to S capacitance, and the shield part of the layout check with its fault.
+     - Partly: the OTA schematic has cascoded input pairs, and its closed-loop step (doc/ota_table.md, and test_committed_table_matches_tt) shows channel 1's gain within 0.2 dB of 40 dB. The step first showed that 2 µm NMOS cascodes let the input pairs' Cgd couple about 0.3 fF from Y to S, so they are now 8 µm long (doc/ota.rst). ota_input_stage is signed off in signoff/primitives.toml. Planned: the extracted Y to S capacitance and the shield part of the layout check with its fault.
    * - R6
      - The pseudo-resistor at ff_hot is too small.
      - high
@@ -49,7 +49,7 @@ First review
      - The T-bridge mid node has no DC path.
      - high
      - A pseudo-resistor from M to S, and the netlist reader flags any net joined by capacitors alone. No rshunt in any bench.
-     - Partly: the sizing counts the pseudo-resistor from M to S in the noise, and the design table shows how long S takes to find its DC level (over an hour at ss_cold, so the schematic needs a start-up reset). Planned: the capacitor-only net check in konlay/netlist.py with its tests (a net of capacitors alone fails, the same net with a pseudo-resistor passes).
+     - konlay/netlist.py flags every net that only capacitors and gates touch. tests/test_ota.py shows that the T-bridge's M fails alone and passes with a pseudo-resistor to S, and that the OTA has no such net. The sizing counts the pseudo-resistor from M to S in the noise and shows that S takes over an hour to find its DC level at ss_cold, so the CCIA schematic needs a start-up reset. The check runs on the CCIA netlist once it exists.
    * - R8
      - The frozen-chopper noise bench has no defined phase.
      - high

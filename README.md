@@ -37,7 +37,7 @@ The tests:
 make test
 ```
 
-`make sizing` rebuilds the device tables with ngspice and the CCIA design table from them. Both are committed, and the tests fail when they are stale.
+`make netlists` writes each schematic's netlist with xschem (it creates `~/.xschem`, which xschem needs). `make benches` characterises the OTA at every corner and rewrites doc/ota_table.md, in about one minute. `make sizing` rebuilds the device tables with ngspice and the CCIA design table from them. Both are committed, and the tests fail when they are stale.
 
 `make lock` copies the locked specification from the shared folder. CI never calls it, because the copies are committed and `signoff` compares them with the lock.
 
@@ -47,6 +47,8 @@ make test
 |---|---|
 | konlay/ | tech (layers and rules), devices, primitives (cc_pair, guard_ring), netlist reader, layout check, sizing (gm/ID, pseudo-resistor and passive tables, T-bridge equations, budgets) |
 | blocks/ccia/ | sizing.py and the design table it writes |
+| blocks/ota/ | the OTA's xschem schematic and symbol, and the netlist xschem writes from them |
+| benches/ota/ | the OTA's ngspice decks, their measurements and the script that writes doc/ota_table.md |
 | blocks/primitives/ | the schematics and generator of the signed-off primitive cells |
 | blocks/ota_input_stage/ | the OTA's NMOS and PMOS input pairs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
@@ -56,6 +58,10 @@ make test
 ## Sizing
 
 blocks/ccia/design_table.md gives every budget of the plan at tt, ss_cold and ff_hot, from `python3 blocks/ccia/sizing.py`. Every line with a limit is met. The tightest are the input noise at 10 kHz (51.8 nV/√Hz at ff_hot against 60) and 1/β (280 against the plan's 300). doc/sizing.rst explains the models and lists what the plan did not budget.
+
+## OTA
+
+The OTA (blocks/ota/ota.sch) is a fully differential, cascoded current-reuse amplifier with a continuous-time CMFB, a constant-gm bias on rppd with its start-up, and its own common-mode reference. doc/ota_table.md gives every figure at tt, ss_cold and ff_hot beside the sizing's, from `python3 benches/ota/run.py`, and every row with a limit is met. It draws 24.4 µA from AVDD at ff_hot, its loop has 88° of phase margin in the CCIA's feedback, and channel 1's closed-loop gain is within 0.2 dB of 40 dB. doc/ota.rst describes the circuit and what the benches found.
 
 ## Cells
 
