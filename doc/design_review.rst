@@ -19,7 +19,7 @@ First review
      - Settling skew between the channels hides the Cin fault.
      - high
      - Both output choppers hold for one CLK period after every f2 edge. The residual systematic term is held within ±0.3 % at every corner.
-     - The design table (blocks/ccia/design_table.md) gives the settling loss after the hold and the systematic (G1 − G2)/G1 at every corner, 0.063 % at worst, and the OTA's measured τ gives 0.13 % at ss_cold (doc/ota_table.md). tests/test_sizing.py compares the settling term with a time-stepped first-order model with and without the hold, and fails when the committed table is stale or any budget in it fails. Planned: the tone bench (mismatch_corners) on the schematic.
+     - The design table (blocks/ccia/design_table.md) gives the settling loss after the hold and the systematic (G1 − G2)/G1 at every corner, 0.063 % at worst, and the OTA's measured τ gives 0.13 % at ss_cold (doc/ota_table.md). tests/test_sizing.py compares the settling term with a time-stepped first-order model with and without the hold, and fails when any budget of the design table fails. The rebuilt check of ``signoff run signoff/ccia.toml`` fails when the committed table is stale. Planned: the tone bench (mismatch_corners) on the schematic.
    * - R2
      - Meeting 0.3 % by bandwidth alone breaks the 30 µA row.
      - high
@@ -34,7 +34,7 @@ First review
      - CI cannot end in 60 minutes with eight benches at three corners.
      - high
      - Four transient benches (tone, xtalk, quiet, noise), one coherent window each, the Cin fault judged on mismatch_corners, and a run-time table.
-     - Planned: the run-time table in doc/ at schematic level and after the first extraction. Today .ci/run prints its own run time, and no bench exists.
+     - Partly: doc/ota_table.md gives each OTA bench's run time at every corner (10 s at most, for the 6 µs step). Planned: the run-time table of the CCIA benches at schematic level and after the first extraction. .ci/run prints its own run time.
    * - R5
      - The input pairs' Cgd would sit on the feedback path.
      - high

@@ -260,10 +260,9 @@ def test_design_table_flags_a_budget_past_its_limit():
     assert "AVDD current at ff_hot" in failures and "AVDD current at tt" not in failures
 
 
-def test_committed_design_table_is_current():
+def test_design_meets_every_budget():
     sizing = load_sizing()
-    text, _figures, failures = sizing.table(sizing.Design())
-    assert (ROOT / "blocks/ccia/design_table.md").read_text() == text
+    _text, _figures, failures = sizing.table(sizing.Design())
     assert failures == []
 
 
@@ -275,14 +274,6 @@ def test_input_stage_schematic_follows_the_design():
         assert float(params["w"].rstrip("u")) == device.width
         assert float(params["l"].rstrip("u")) == device.length
         assert int(params["ng"]) == device.fingers
-
-
-def test_committed_tables_are_current(tmp_path):
-    mos.main(["--out", str(tmp_path), "--work", str(tmp_path / "work" / "mos")])
-    pseudo.main(["--out", str(tmp_path), "--work", str(tmp_path / "work" / "pseudo")])
-    passives.main(["--out", str(tmp_path), "--work", str(tmp_path / "work" / "passives")])
-    for committed in sorted(mos.TABLES.glob("*.csv")):
-        assert (tmp_path / committed.name).read_text() == committed.read_text(), committed.name
 
 
 def test_ngspice_log_problems():

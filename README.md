@@ -37,7 +37,7 @@ The tests:
 make test
 ```
 
-`make netlists` writes each schematic's netlist with xschem (it creates `~/.xschem`, which xschem needs). `make benches` characterises the OTA at every corner and rewrites doc/ota_table.md, in about one minute. `make sizing` rebuilds the device tables with ngspice and the CCIA design table from them. Both are committed, and the tests fail when they are stale.
+`make views` also writes each schematic's netlist with xschem (creating `~/.xschem`, which xschem needs) and rebuilds the sizing tables and the CCIA design table under build/. The committed copies must equal them, which `signoff run signoff/ccia.toml` checks (rebuilt). After a change to a schematic or to the sizing, `make refresh` copies the rebuilt views into place. `make benches` characterises the OTA at every corner and rewrites doc/ota_table.md, in about one minute.
 
 `make lock` copies the locked specification from the shared folder. CI never calls it, because the copies are committed and `signoff` compares them with the lock.
 
