@@ -1,5 +1,8 @@
 PYTHON ?= python3
-export PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+endif
+export PDK_ROOT
 export PDK = ihp-sg13g2
 
 GDS = build/gds/guard_ring.gds build/gds/cc_pair_n.gds build/gds/cc_pair_p.gds \

@@ -79,7 +79,7 @@ First review
 Second review
 -------------
 
-The second reading worked three cases through the plan by hand. All three hold for the plan as written, and none of the parts they concern is built yet. Their rules are in doc/ccia.rst and doc/vga.rst, and each case is named in signoff/pending.
+The second reading worked three cases through the plan without simulating them. All three hold for the plan as written, and none of the parts they concern is built yet. Their rules are in doc/ccia.rst and doc/vga.rst, and each case is named in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -20,19 +20,18 @@ def square(cell, layer_name, x, y, size):
 
 
 def via1(cell, x, y, lower_pad=False, upper_pad=False):
-    square(cell, "Via1", x, y, VIA)
-    if lower_pad:
-        square(cell, "Metal1", x, y, PAD)
-    if upper_pad:
-        square(cell, "Metal2", x, y, PAD)
+    _via(cell, "Via1", "Metal1", "Metal2", x, y, lower_pad, upper_pad)
 
 
 def via2(cell, x, y, lower_pad=False, upper_pad=False):
-    square(cell, "Via2", x, y, VIA)
-    if lower_pad:
-        square(cell, "Metal2", x, y, PAD)
-    if upper_pad:
-        square(cell, "Metal3", x, y, PAD)
+    _via(cell, "Via2", "Metal2", "Metal3", x, y, lower_pad, upper_pad)
+
+
+def _via(cell, cut, lower, upper, x, y, lower_pad, upper_pad):
+    square(cell, cut, x, y, VIA)
+    for metal, wanted in ((lower, lower_pad), (upper, upper_pad)):
+        if wanted:
+            square(cell, metal, x, y, PAD)
 
 
 def _snap(value):

@@ -2,7 +2,6 @@ import os
 
 import pytest
 
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ.setdefault("PDK", "ihp-sg13g2")
 
 

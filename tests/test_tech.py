@@ -4,7 +4,7 @@ from konlay import devices, tech
 
 
 def test_pdk_root_unset(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(tech.KitError, match="PDK_ROOT is not set"):
         tech.new_layout()
 

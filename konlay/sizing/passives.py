@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import rows, spice
 from .mos import TABLES, TableError
 
 RPPD = (0.5, 10.0)       # um, w and l of the sample resistor
@@ -44,23 +44,13 @@ def write(rows, folder=TABLES):
 
 
 def load(path=TABLES / "passives.csv"):
-    try:
-        lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
-    except OSError as error:
-        raise TableError(f"cannot read passives table {path}: {error.strerror}") from None
-    if not lines or tuple(lines[0].split(",")) != COLUMNS:
-        raise TableError(f"{path}: the header is not {','.join(COLUMNS)}")
-    rows = {}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split(",")
-        try:
-            values = [float(field) for field in fields[1:]]
-        except ValueError:
-            raise TableError(f"{path}: row {number} is garbled: {line!r}") from None
-        if len(fields) != len(COLUMNS) or not all(np.isfinite(values)) or min(values) <= 0:
-            raise TableError(f"{path}: row {number} is garbled: {line!r}")
-        rows[fields[0]] = dict(zip(COLUMNS[1:], values))
-    return rows
+    """Rows by corner; every value must be positive."""
+    table = {}
+    for number, corner, values in rows.read(path, COLUMNS, "passives"):
+        if min(values) <= 0:
+            raise TableError(f"{path}: row {number} is garbled: {corner},{','.join(map(str, values))}")
+        table[corner] = dict(zip(COLUMNS[1:], values))
+    return table
 
 
 def main(arguments=None):

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
-from .mos import TABLES, TableError
+from . import rows, spice
+from .mos import TABLES
 
 LENGTHS = (1.0, 2.0, 4.0, 10.0)  # um
 WIDTH = 0.3                      # um, the narrowest finger
@@ -65,23 +65,8 @@ def write(rows, folder=TABLES):
 
 def load(path=TABLES / "pseudo_resistor.csv"):
     """Rows by (corner, length)."""
-    try:
-        lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
-    except OSError as error:
-        raise TableError(f"cannot read pseudo-resistor table {path}: {error.strerror}") from None
-    if not lines or tuple(lines[0].split(",")) != COLUMNS:
-        raise TableError(f"{path}: the header is not {','.join(COLUMNS)}")
-    rows = {}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split(",")
-        try:
-            values = [float(field) for field in fields[1:]]
-        except ValueError:
-            raise TableError(f"{path}: row {number} is garbled: {line!r}") from None
-        if len(fields) != len(COLUMNS) or not all(np.isfinite(values)):
-            raise TableError(f"{path}: row {number} is garbled: {line!r}")
-        rows[(fields[0], values[0])] = dict(zip(COLUMNS[1:], values))
-    return rows
+    return {(corner, values[0]): dict(zip(COLUMNS[1:], values))
+            for _number, corner, values in rows.read(path, COLUMNS, "pseudo-resistor")}
 
 
 def main(arguments=None):

@@ -18,10 +18,10 @@ The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2`. Every Python 
 
 ## Set-up
 
-On a fresh machine with the tools above:
+On a fresh machine with the tools above, and with PDK_ROOT naming the folder that holds ihp-sg13g2:
 
 ```
-export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
+export PDK=ihp-sg13g2
 make setup
 ```
 
