@@ -79,7 +79,7 @@ First review
 Second review
 -------------
 
-The second reading worked three cases through the plan without simulating them. All three hold for the plan as written, and none of the parts they concern is built yet. Their rules are in doc/ccia.rst and doc/vga.rst, and each case is named in signoff/pending.
+The second reading worked three cases through the plan without simulating them. All three hold for the plan as written. The OTA bench now shows the first one, and the parts that would fix them are not built yet. Their rules are in doc/ccia.rst and doc/vga.rst, and each case is named in signoff/pending. A fresh reviewer worked numbers through the first version of the rules. It found the servo's settling at ss_cold, the first-order filter and the 0.01 Hz bound wrong, and the rules were changed to what it asked.
 
 .. list-table::
    :header-rows: 1
@@ -91,13 +91,13 @@ The second reading worked three cases through the plan without simulating them. 
      - status
    * - C1
      - An ordinary electrode offset saturates the shared OTA. 20 mV on channel 1 asks ±2 V differential of Y, so both channels clip.
-     - An offset range of ±50 mV, a DC servo loop per channel with a corner below 1 Hz and its noise counted, and the tone and crosstalk benches rerun with full offset on either channel.
-     - Not built yet. The rows offset_gain_ch1 and offset_gain_ch2 of signoff/ccia.toml are printed, not yet binding, and the case is named in the pending row of gain_ch1.
+     - An offset range of ±50 mV on either or both channels, a DC servo loop per channel with Chp of Cin/40, a corner below 1 Hz and its noise counted, a power-on reset with a 1 s recovery bound, and the tone and crosstalk benches rerun with full offset.
+     - Still open and listed. benches/ota shows it at every corner: 20 mV on channel 1 moves Y by 0.83 V instead of 4 V at tt, a listed miss in doc/ota_table.md. The rows offset_gain_ch1 and offset_gain_ch2 of signoff/ccia.toml are printed, not yet binding, and the case is named in the pending row of gain_ch1.
    * - C2
      - At 18 dB the VGA must swing almost rail to rail, because the cross term reaches it unfiltered.
-     - A real low-pass of at least 20 dB at f1 between each CCIA output and its VGA, and a run of the CCIA driving the VGA at 18 dB with 4 mVpp on both channels.
+     - A second-order low-pass inside the VGA with at least 20 dB at f1 and at most 0.1 dB of loss up to 500 Hz, at most 0.2 pF on each OUT pin, and a run of the CCIA driving the VGA at 18 dB with 4 mVpp on both channels.
      - Not built yet. Named in the pending row vga:*.
    * - C3
-     - The VGA's high-pass corner reaches 50 Hz at 85 °C with the CCIA's pseudo-resistor.
-     - A corner of 1 Hz or less at ff_hot for every code, and no lower than 0.01 Hz at ss_cold, both on the extracted VGA.
+     - The VGA's high-pass corner reaches 50 Hz at 85 °C with the CCIA's pseudo-resistor budget (6 Hz with the 264 GΩ now sized).
+     - A corner of 1 Hz or less at ff_hot for every code, set by a switched-capacitor or duty-cycled resistor because no pseudo-resistor spans the corners, its noise counted, and recovery left to the power-on reset.
      - Not built yet. Named in the pending row vga:*.

@@ -45,6 +45,7 @@ The benches are plain ngspice decks in benches/ota/ with the kit's models at eac
 * op: the operating point in the closed loop, the AVDD current and the headroom of every device of the stack. The cascodes' headroom is taken at Y ± 0.2 V, the full swing with both channels and the cross term.
 * loop: the open-loop gain with the loop closed at DC only (1 F couplings and 1 TΩ returns), so S sits at the output common mode, as in the CCIA. The loop gain is this gain times β from the bridge and the measured Cp.
 * step: a 2 mV differential step on channel 1's Cin, with channel 2's Cin at rest. τ is fitted to the log of the error between 60 % and 2 %.
+* offset: the same with a 40 mV step, which is what 20 mV of electrode offset on channel 1 becomes at each chopper edge (case C1 of doc/design_review.rst).
 * noise and otanoise: ``.noise`` of channel 1 in the closed loop, and of the OTA alone.
 * cmfb: 1 µA pushed into both outputs for 2 µs. The overshoot after release stands for the CM loop's phase margin.
 * startup: AVDD ramps from 0 V to 3.3 V in 10 µs.
@@ -52,7 +53,7 @@ The benches are plain ngspice decks in benches/ota/ with the kit's models at eac
 Results
 -------
 
-Every row with a limit in doc/ota_table.md is met at every corner. These are the findings that changed the design or that the next issues must keep in mind.
+Every row with a limit in doc/ota_table.md is met at every corner but one, a listed miss: 20 mV of electrode offset moves Y by 0.74 V to 0.92 V instead of 4 V, because nothing yet removes the offset (case C1, doc/ccia.rst). These are the findings that changed the design or that the next issues must keep in mind.
 
 * With 2 µm NMOS cascodes, channel 1's closed-loop gain was 0.44 dB low. The input devices' Cgd couples S to the cascode sources, which follow Y divided by the cascode's own gain. At l = 2 µm the NMOS cascode's own gain was too low, and this coupling came to about 0.3 fF from Y to S, more than the whole 0.2 fF budget (R5). At l = 8 µm the gain is within 0.2 dB of 40 dB at every corner.
 * The long NMOS cascodes put a pole near 10 MHz at their sources, so the unity-gain frequency is half the sizing's. The loop crosses over near 0.33 MHz with 88° of phase margin, far below that pole.

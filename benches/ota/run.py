@@ -30,22 +30,23 @@ STEP = 2e-3           # V, differential input step
 FEEDBACK = 1e12       # Ohm, the bench's stand-in for the pseudo-resistors
 
 
-def deck(name, corner, netlist=NETLIST):
+def deck(name, corner, netlist=NETLIST, half=STEP / 2):
     saves = []
     for device, model in STACK.items():
         saves += [f"@n.xota.{device}.n{model}[{parameter}]" for parameter in ("vds", "vdss", "gm", "cgg", "ids")]
     text = (HERE / f"{name}.sp").read_text()
     return string.Template(text).substitute(header=spice.header(corner), ota=str(netlist), bench=str(HERE),
-                                            saves=" ".join(saves))
+                                            saves=" ".join(saves), half=f"{half:g}")
 
 
-BENCHES = ("op", "loop", "step", "noise", "otanoise", "cmfb", "startup")
+BENCHES = ("op", "loop", "step", "offset", "noise", "otanoise", "cmfb", "startup")
+OFFSET = 20e-3        # V of electrode offset on channel 1, which the input chopper turns into a step
 TIMES = {}
 
 
-def simulate(name, corner, work, netlist=NETLIST):
+def simulate(name, corner, work, netlist=NETLIST, bench=None, **values):
     started = time.perf_counter()
-    traces = spice.run(deck(name, corner, netlist), Path(work) / corner / name, name)
+    traces = spice.run(deck(bench or name, corner, netlist, **values), Path(work) / corner / name, name)
     TIMES.setdefault(corner, {})[name] = time.perf_counter() - started
     return traces
 
@@ -103,6 +104,11 @@ def characterise(corner, work, netlist=NETLIST):
     figures["systematic_pct"] = budgets.systematic(*losses) * 100
     figures["closed_gain_db"] = 20 * math.log10(abs(output[-1] - output[0]) / STEP)
 
+    # ELECTRODE OFFSET: each chopper edge steps channel 1's input by twice the offset
+    offset = simulate("offset", corner, work, netlist, bench="step", half=OFFSET)
+    output = np.real(offset["yp"] - offset["yn"])
+    figures["offset_step_v"] = abs(output[-1] - output[0])
+
     # NOISE
     for name, key in (("noise", "noise"), ("otanoise", "ota_noise")):
         spectrum = simulate(name, corner, work, netlist)
@@ -154,6 +160,7 @@ ROWS = [
     ("closed-loop tau", "tau_ns", "tau_ns", "ns", None, None),
     ("systematic (G1 - G2)/G1 from tau", "systematic_pct", "systematic_pct", "%", -0.3, 0.3),
     ("closed-loop gain, channel 1", "closed_gain_db", None, "dB", 39.5, 40.33),
+    ("Y step for a 20 mV electrode offset on channel 1 (ideal 4 V)", "offset_step_v", None, "V", 3.96, None),
     ("OTA input noise at 1 kHz", "ota_noise_1k_nv", None, "nV/rtHz", None, None),
     ("OTA input noise at 10 kHz", "ota_noise_10k_nv", "ota_noise_nv", "nV/rtHz", None, None),
     ("channel 1 input noise at 1 kHz", "noise_1k_nv", None, "nV/rtHz", None, None),
@@ -171,6 +178,13 @@ ROWS = [
     ("start-up time to 90 % of the current", "startup_us", None, "us", None, None),
     ("current after start-up against the operating point", "startup_error_pct", None, "%", -2.0, 2.0),
 ]
+
+# Rows known to fail, and why; they are printed as listed misses and fail nothing
+MISSES = {
+    "offset_step_v": "case C1 of doc/design_review.rst: the chopped offset swings Y by twice the gain times the "
+                     "offset, and the OTA has 0.2 V of swing a side; it needs the DC servo loop of doc/ccia.rst, "
+                     "which is not built yet",
+}
 
 # Why a measured figure differs from the sizing by more than 20 %
 REASONS = {
@@ -211,7 +225,11 @@ def table(results, design_figures, times):
             failed = [corner for corner, value in zip(CORNERS, measured)
                       if budgets.verdict(value, low, high) != "meets"]
             verdict = "meets" if not failed else "FAILS at " + ", ".join(failed)
-            failures += [f"{item} at {corner}" for corner in failed]
+            if failed and key in MISSES:
+                verdict += " (listed miss)"
+                reason = MISSES[key]
+            else:
+                failures += [f"{item} at {corner}" for corner in failed]
         limit = ("" if low is None and high is None else f"{low:g} to {high:g}" if low is not None and high is not None
                  else f">= {low:g}" if low is not None else f"<= {high:g}")
         cells = [_format(value) for value in measured] + ([_format(value) for value in sized] if sized else [""] * len(CORNERS))
@@ -248,6 +266,8 @@ def main(arguments=None):
     text, failures = table(results, design_figures(), TIMES)
     Path(options.out).write_text(text)
     print(text)
+    for key, why in MISSES.items():
+        print(f"listed miss: {key}: {why}")
     for failure in failures:
         print(f"not met: {failure}")
     return 1 if failures else 0

@@ -61,7 +61,7 @@ blocks/ccia/design_table.md gives every budget of the plan at tt, ss_cold and ff
 
 ## OTA
 
-The OTA (blocks/ota/ota.sch) is a fully differential, cascoded current-reuse amplifier with a continuous-time CMFB, a constant-gm bias on rppd with its start-up, and its own common-mode reference. doc/ota_table.md gives every figure at tt, ss_cold and ff_hot beside the sizing's, from `python3 benches/ota/run.py`, and every row with a limit is met. It draws 24.4 µA from AVDD at ff_hot, its loop has 88° of phase margin in the CCIA's feedback, and channel 1's closed-loop gain is within 0.2 dB of 40 dB. doc/ota.rst describes the circuit and what the benches found.
+The OTA (blocks/ota/ota.sch) is a fully differential, cascoded current-reuse amplifier with a continuous-time CMFB, a constant-gm bias on rppd with its start-up, and its own common-mode reference. doc/ota_table.md gives every figure at tt, ss_cold and ff_hot beside the sizing's, from `python3 benches/ota/run.py`. Every row with a limit is met but one listed miss: an electrode offset of 20 mV clips Y, because the DC servo loop that doc/ccia.rst asks for is not built yet. It draws 24.4 µA from AVDD at ff_hot, its loop has 88° of phase margin in the CCIA's feedback, and channel 1's closed-loop gain is within 0.2 dB of 40 dB. doc/ota.rst describes the circuit and what the benches found.
 
 ## Cells
 

@@ -26,6 +26,7 @@ Made by `python3 benches/ota/run.py` on blocks/ota/ota.spice, which xschem write
 | closed-loop tau | 514 | 550 | 473 | 418 | 462 | 381 | 24 % | ns |  |  | the loop crosses over about 12 % below the sizing's beta times GBW, and the second pole at the nmos cascode's source slows the step by another 8 % |
 | systematic (G1 - G2)/G1 from tau | 0.0985 | 0.128 | 0.0696 | 0.0398 | 0.063 | 0.0226 | 208 % | % | -0.3 to 0.3 | meets | exponential in tau/T_hold, so a 20 % slower tau more than doubles it; still well inside 0.3 % |
 | closed-loop gain, channel 1 | 39.9 | 39.9 | 39.8 |  |  |  |  | dB | 39.5 to 40.33 | meets |  |
+| Y step for a 20 mV electrode offset on channel 1 (ideal 4 V) | 0.831 | 0.918 | 0.743 |  |  |  |  | V | >= 3.96 | FAILS at tt, ss_cold, ff_hot (listed miss) | case C1 of doc/design_review.rst: the chopped offset swings Y by twice the gain times the offset, and the OTA has 0.2 V of swing a side; it needs the DC servo loop of doc/ccia.rst, which is not built yet |
 | OTA input noise at 1 kHz | 38 | 34.5 | 40.1 |  |  |  |  | nV/rtHz |  |  |  |
 | OTA input noise at 10 kHz | 14 | 12.7 | 14.7 | 17 | 15.7 | 17.9 | 19 % | nV/rtHz |  |  |  |
 | channel 1 input noise at 1 kHz | 112 | 102 | 120 |  |  |  |  | nV/rtHz |  |  |  |
@@ -48,9 +49,10 @@ Run time of each bench, in seconds, on one thread:
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | op | 0.3 | 0.3 | 0.2 |
-| loop | 0.2 | 0.2 | 0.2 |
-| step | 8.6 | 8.8 | 10.1 |
-| noise | 0.2 | 0.3 | 0.2 |
+| loop | 0.2 | 0.3 | 0.2 |
+| step | 8.0 | 7.5 | 8.4 |
+| offset | 8.5 | 7.2 | 8.1 |
+| noise | 0.2 | 0.2 | 0.1 |
 | otanoise | 0.2 | 0.3 | 0.2 |
-| cmfb | 8.4 | 8.1 | 9.7 |
-| startup | 1.6 | 1.6 | 1.7 |
+| cmfb | 9.4 | 7.5 | 8.2 |
+| startup | 1.6 | 1.5 | 1.5 |
