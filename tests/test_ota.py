@@ -117,7 +117,7 @@ def fake_results(changes=None):
     results = {corner: {key: 1.0 for key in keys} for corner in run.CORNERS}
     for corner in run.CORNERS:
         results[corner].update(phase_margin_deg=80.0, closed_gain_db=40.0, output_cm_v=1.65,
-                               loop_error_db=0.0, systematic_pct=0.0, startup_error_pct=0.0)
+                               loop_error_db=0.0, systematic_pct=0.0, startup_error_pct=0.0, offset_step_v=4.0)
     for (corner, key), value in (changes or {}).items():
         results[corner][key] = value
     return results
@@ -203,3 +203,11 @@ def test_unknown_subcircuit_fails():
     with pytest.raises(netlist.NetlistError, match="cannot tell the DC paths of nosuchcell"):
         netlist.floating_nets(netlist.read_all(CASES / "bridge_unknown.spice"), "bridge")
 
+
+
+def test_listed_miss_is_printed_but_fails_nothing():
+    times = {corner: {bench: 0.0 for bench in run.BENCHES} for corner in run.CORNERS}
+    results = fake_results({(corner, "offset_step_v"): 0.8 for corner in run.CORNERS})
+    text, failures = run.table(results, fake_sizing(), times)
+    row = next(line for line in text.splitlines() if line.startswith("| Y step for a 20 mV"))
+    assert failures == [] and "(listed miss)" in row and "case C1" in row
