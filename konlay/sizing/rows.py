@@ -1,3 +1,5 @@
+import csv
+import io
 from pathlib import Path
 
 import numpy as np
@@ -24,3 +26,18 @@ def read(path, columns, what):
             raise TableError(f"{path}: row {number} is garbled: {line!r}")
         rows.append((number, fields[0], values))
     return rows
+
+
+def write(path, comments, columns, table):
+    """Writes comment lines, the header and rows of a text first field and numbers to 5 digits."""
+    buffer = io.StringIO()
+    for comment in comments:
+        buffer.write(f"# {comment}\n")
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(columns)
+    for row in table:
+        writer.writerow([row[0]] + [f"{value:.5g}" for value in row[1:]])
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(buffer.getvalue())
+    return path
