@@ -96,9 +96,9 @@ def characterise(corner, work, netlist=NETLIST):
 
     # CLOSED-LOOP STEP
     step = simulate("step", corner, work, netlist)
-    time = np.real(step["time"])
+    seconds = np.real(step["time"])
     output = np.real(step["yp"] - step["yn"])
-    figures["tau_ns"] = measure.settling_tau(time, output, 1e-6 + 2e-9) * 1e9
+    figures["tau_ns"] = measure.settling_tau(seconds, output, 1e-6 + 2e-9) * 1e9
     tau = figures["tau_ns"] * 1e-9
     losses = [budgets.settling_loss(tau, frequency, 1 / 640e3) for frequency in (10e3, 20e3)]
     figures["systematic_pct"] = budgets.systematic(*losses) * 100
@@ -119,18 +119,18 @@ def characterise(corner, work, netlist=NETLIST):
 
     # COMMON-MODE LOOP
     common = simulate("cmfb", corner, work, netlist)
-    time = np.real(common["time"])
+    seconds = np.real(common["time"])
     level = np.real(common["yp"] + common["yn"]) / 2
     figures["cm_push_mv"] = (level.max() - level[0]) * 1e3
-    figures["cm_overshoot_pct"] = measure.overshoot(time, level, 3e-6 + 2e-9) * 100
-    figures["cm_tau_ns"] = measure.settling_tau(time, level, 3e-6 + 2e-9) * 1e9
+    figures["cm_overshoot_pct"] = measure.overshoot(seconds, level, 3e-6 + 2e-9) * 100
+    figures["cm_tau_ns"] = measure.settling_tau(seconds, level, 3e-6 + 2e-9) * 1e9
 
     # START-UP
     start = simulate("startup", corner, work, netlist)
-    time = np.real(start["time"])
+    seconds = np.real(start["time"])
     current = -np.real(start["i(vdd)"])
     figures["startup_ua"] = current[-1] * 1e6
-    figures["startup_us"] = measure.rise_time(time, current) * 1e6
+    figures["startup_us"] = measure.rise_time(seconds, current) * 1e6
     figures["startup_cm_v"] = float(np.real(start["yp"][-1] + start["yn"][-1]) / 2)
     figures["startup_error_pct"] = (figures["startup_ua"] / figures["avdd_ua"] - 1) * 100
     return figures
