@@ -4,6 +4,10 @@ $(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
 endif
 export PDK_ROOT
 export PDK = ihp-sg13g2
+# The tree's own konlay comes first, so a copy of the project runs its own code.
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+export PIP_ROOT_USER_ACTION = ignore
+export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
 GDS = build/gds/guard_ring.gds build/gds/cc_pair_n.gds build/gds/cc_pair_p.gds \
       build/gds/ota_input_stage.gds
@@ -11,8 +15,10 @@ CONFIGS = primitives ccia
 
 .PHONY: setup lock netlists views sizing refresh benches layout-check test signoff clean
 
+# Installs the packages that pyproject.toml names; pip leaves those already there alone.
 setup:
-	$(PYTHON) -m pip install --quiet -e .
+	$(PYTHON) -m pip install --quiet $$($(PYTHON) -c "import tomllib; \
+	  print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
 
 # Copies the locked specification; signoff/pending is the project's own.
 lock:
@@ -24,7 +30,7 @@ SCHEMATICS = ota
 # xschem needs a ~/.xschem, which a fresh HOME lacks. The netlist's path comment is
 # dropped, so the file does not depend on where the clone sits. `make refresh` copies
 # the built views over the committed ones; signoff compares the two in CI.
-netlists:
+netlists: setup
 	mkdir -p $(HOME)/.xschem build/xschem build/netlists
 	for cell in $(SCHEMATICS); do \
 	  (cd blocks/$$cell && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1" \
@@ -38,7 +44,7 @@ views: netlists sizing
 	$(PYTHON) blocks/ota_input_stage/layout.py build/gds
 
 # Rebuilds the sizing tables and the CCIA design table under build/sizing.
-sizing:
+sizing: setup
 	$(PYTHON) -m konlay.sizing.mos --out build/sizing/tables
 	$(PYTHON) -m konlay.sizing.pseudo --out build/sizing/tables
 	$(PYTHON) -m konlay.sizing.passives --out build/sizing/tables
@@ -50,13 +56,13 @@ refresh: netlists sizing
 	$(PYTHON) blocks/ccia/sizing.py > /dev/null
 
 # Characterises the OTA at every corner and rewrites doc/ota_table.md.
-benches:
+benches: setup
 	$(PYTHON) benches/ota/run.py
 
-layout-check:
+layout-check: setup
 	$(PYTHON) -m konlay.check $(GDS)
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Runs every configuration even when one fails, and fails at the end.

@@ -18,14 +18,7 @@ The IHP SG13G2 kit must be installed under `$PDK_ROOT/ihp-sg13g2`. Every Python 
 
 ## Set-up
 
-On a fresh machine with the tools above, and with PDK_ROOT naming the folder that holds ihp-sg13g2:
-
-```
-export PDK=ihp-sg13g2
-make setup
-```
-
-The main job builds every layout from its schematic, runs the layout check and then `signoff run` on every configuration:
+PDK_ROOT must name the folder that holds ihp-sg13g2, and the tools above must be on the PATH. On a fresh machine two commands then do everything, each installing the Python packages that pyproject.toml names if they are missing and running konlay from the work tree. The main job builds every layout from its schematic, runs the layout check and then `signoff run` on every configuration:
 
 ```
 make signoff
