@@ -19,22 +19,53 @@ MOS = {
 MAX_FINGERS = 100
 OTHERS = {"cmim": "cap_cmim", "rppd": "rppd", "ptap": None, "ntap": None}
 
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-_NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnum]?)\s*$")
+# ngspice's scale factors, longest first so that meg and mil are not read as m
+SCALES = (("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
+          ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
+# ngspice ignores letters after a scale factor; konlay takes only these units there
+UNITS = ("", "m", "f", "h", "ohm", "v", "a", "s", "hz")
+_NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([A-Za-z]*)\s*$")
+ACCEPTED = ("a plain number, or one with one of ngspice's scale factors T, G, Meg, K, mil, m, u, n, p, f "
+            "or a (either case), which may be followed by a unit m, F, H, Ohm, V, A, s or Hz")
 
 
 def parse_value(value, what="value"):
-    """A SPICE-style number ('4u', '0.5e-6', 2e-6) as a float."""
-    if isinstance(value, (int, float)) and not isinstance(value, bool):
+    """A SPICE number ('4u', '4U', '4um', '0.5e-6', 2e-6) as ngspice reads it, as a float."""
+    if isinstance(value, bool):
+        raise DeviceError(f"{what} {value!r} is not a number")
+    if isinstance(value, (int, float)):
         number = float(value)
     else:
         match = _NUMBER.match(str(value))
         if not match:
-            raise DeviceError(f"{what} {value!r} is not a number")
-        number = float(match.group(1)) * _SCALE[match.group(2)]
+            raise DeviceError(f"{what} {value!r} is not a number: konlay reads {ACCEPTED}")
+        number = float(match.group(1)) * _scale(match.group(2), value, what)
     if not math.isfinite(number):
         raise DeviceError(f"{what} {value!r} is not a finite number")
     return number
+
+
+def _scale(suffix, value, what):
+    suffix = suffix.lower()
+    factor, unit = 1.0, suffix
+    for name, scale in SCALES:
+        if suffix.startswith(name):
+            factor, unit = scale, suffix[len(name):]
+            break
+    if unit not in UNITS or (factor == 1.0 and unit):
+        raise DeviceError(f"{what} {value!r} is not a number: konlay reads {ACCEPTED}")
+    return factor
+
+
+def whole(value, what="value"):
+    """A count given as 4, 4.0 or '4'; 4.7 and '4u' are refused, never truncated."""
+    try:
+        number = parse_value(value, what)
+    except DeviceError:
+        number = None
+    if number is None or not number.is_integer():
+        raise DeviceError(f"{what} {value!r} is not a whole number")
+    return int(number)
 
 
 def _on_grid(value_um, step_um):
@@ -70,10 +101,10 @@ def mos(layout, kind, w, l, ng=1):
     w_um = parse_value(w, "w") * 1e6
     l_um = parse_value(l, "l") * 1e6
     try:
-        fingers = int(ng)
-    except (TypeError, ValueError):
+        fingers = whole(ng, "ng")
+    except DeviceError:
         raise DeviceError(f"ng {ng!r} is not a whole number") from None
-    if str(ng).strip() != str(fingers) or not 1 <= fingers <= MAX_FINGERS:
+    if not 1 <= fingers <= MAX_FINGERS:
         raise DeviceError(f"ng {ng!r} must be a whole number from 1 to {MAX_FINGERS}")
 
     finger = w_um / fingers

@@ -61,7 +61,12 @@ def _instance(words, number, source):
         match = _PARAM.match(word)
         if not match:
             raise NetlistError(f"{source}:{number}: parameter {word!r} of {name} is garbled")
-        params[match.group(1).lower()] = match.group(2)
+        key = match.group(1).lower()
+        if key in params:
+            # netgen takes the last value, so a layout drawn from the first would fail LVS.
+            raise NetlistError(f"{source}:{number}: {name} gives {key} twice ({word} and "
+                               f"{key}={params[key]})")
+        params[key] = match.group(2)
     if any("=" in word for word in rest):
         raise NetlistError(f"{source}:{number}: {name} has a parameter among its nodes")
     count = ELEMENTS[letter]
@@ -69,9 +74,13 @@ def _instance(words, number, source):
         if len(rest) < 2:
             raise NetlistError(f"{source}:{number}: {name} needs nodes and a subcircuit name")
         nodes, model = rest[:-1], rest[-1]
+        if model.lower() in KIT_PATHS and len(nodes) != KIT_PATHS[model.lower()][0]:
+            raise NetlistError(f"{source}:{number}: {name} gives {len(nodes)} nodes, a {model} has "
+                               f"{KIT_PATHS[model.lower()][0]}")
     else:
-        if len(rest) < count:
-            raise NetlistError(f"{source}:{number}: {name} needs {count} nodes")
+        if len(rest) < count or letter == "m" and len(rest) != count + 1:
+            raise NetlistError(f"{source}:{number}: {name} needs {count} nodes"
+                               + (" and a model" if letter == "m" else ""))
         nodes, model = rest[:count], " ".join(rest[count:])
     return Instance(name, nodes, model, params, number)
 
@@ -93,9 +102,15 @@ def read_all(path):
     """Every subcircuit of a netlist, by lower-case name."""
     path = Path(path)
     try:
-        text = path.read_text()
+        data = path.read_bytes()
     except OSError as error:
         raise NetlistError(f"cannot read netlist {path}: {error.strerror}") from None
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise NetlistError(f"{path} is not a text netlist: byte {error.start} is not UTF-8") from None
+    if "\0" in text:
+        raise NetlistError(f"{path} is not a text netlist: it holds a NUL byte at {text.index(chr(0))}")
     circuits = {}
     current = None
     for number, line in _lines(text):
@@ -125,58 +140,79 @@ def read_all(path):
 
 
 # DC PATHS
-# What each terminal of a kit device gives its net at DC: "dc" conducts (a channel end,
-# a junction, a resistor end), "open" does not (a capacitor plate, a gate).
-KIT_TERMINALS = {
-    "sg13_hv_nmos": ("dc", "open", "dc", "dc"),
-    "sg13_hv_pmos": ("dc", "open", "dc", "dc"),
-    "cap_cmim": ("open", "open"),
-    "rppd": ("dc", "dc", "dc"),
-    "ptap1": ("dc", "dc"),
-    "ntap1": ("dc", "dc"),
+# Which terminals of a kit device conduct to each other at DC: a channel, a junction
+# or a resistor body. A capacitor plate, a gate and rppd's body terminal conduct to none.
+KIT_PATHS = {
+    "sg13_hv_nmos": (4, ((0, 2, 3),)),
+    "sg13_hv_pmos": (4, ((0, 2, 3),)),
+    "cap_cmim": (2, ()),
+    "rppd": (3, ((0, 1),)),
+    "ptap1": (2, ((0, 1),)),
+    "ntap1": (2, ((0, 1),)),
 }
-ELEMENT_TERMINALS = {"c": ("open", "open"), "r": ("dc", "dc"), "m": ("dc", "open", "dc", "dc")}
+ELEMENT_PATHS = {"c": (), "r": ((0, 1),), "m": ((0, 2, 3),)}
+GROUND = "0"
 
 
 def floating_nets(circuits, cell):
-    """Nets of `cell` that only capacitors and gates touch, so nothing sets their DC level.
+    """Nets of `cell`, and of the subcircuits it calls, from which no DC path leads to a port or ground.
 
-    `circuits` is what read_all returns; a call of another subcircuit in it counts a port
-    as a DC path only when the port's own net inside has one.
+    `circuits` is what read_all returns. A path runs through channels, junctions and resistors,
+    so a net joined only by capacitors and gates floats, and so does an island of such nets tied
+    together by a resistor. Inner nets of a subcircuit call are named INSTANCE.NET.
     """
-    return sorted(_analyse(circuits, cell.lower(), {}, ())[1])
-
-
-def _analyse(circuits, name, memo, stack):
-    """(kind of each port, floating inner nets) of one subcircuit."""
-    if name in memo:
-        return memo[name]
-    if name in stack:
-        raise NetlistError(f"subcircuit {name} instantiates itself")
+    name = cell.lower()
+    if name not in circuits:
+        raise NetlistError(f"no subcircuit {cell} in the netlist")
     circuit = circuits[name]
-    conducts = {}
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    def join(nets):
+        roots = [find(net) for net in nets]
+        for root in roots[1:]:
+            parent[root] = roots[0]
+
+    for group in _paths(circuits, circuit, {port: port for port in circuit.ports}, "", ()):
+        join(group)
+    anchored = {find(net) for net in list(circuit.ports) + [GROUND] if net in parent}
+    return sorted(net for net in list(parent) if find(net) not in anchored)
+
+
+def _paths(circuits, circuit, nets, prefix, stack):
+    """Every group of flat nets that one device joins at DC; a lone net is a group of one."""
+    if circuit.name.lower() in stack:
+        raise NetlistError(f"subcircuit {circuit.name} instantiates itself")
+    stack = stack + (circuit.name.lower(),)
+
+    def flat(node):
+        if node == GROUND:
+            return node
+        return nets.get(node, prefix + node)
+
     for item in circuit.instances:
-        kinds = _terminal_kinds(circuits, item, memo, stack + (name,))
-        for node, kind in zip(item.nodes, kinds):
-            conducts[node] = conducts.get(node, False) or kind == "dc"
-    ports = tuple("dc" if conducts.get(port, False) else "open" for port in circuit.ports)
-    floating = {node for node, dc in conducts.items()
-                if not dc and node not in circuit.ports and node != "0"}
-    memo[name] = (ports, floating)
-    return memo[name]
-
-
-def _terminal_kinds(circuits, item, memo, stack):
-    letter = item.name[0].lower()
-    if letter in ELEMENT_TERMINALS:
-        kinds = ELEMENT_TERMINALS[letter]
-    elif item.model.lower() in KIT_TERMINALS:
-        kinds = KIT_TERMINALS[item.model.lower()]
-    elif item.model.lower() in circuits:
-        kinds = _analyse(circuits, item.model.lower(), memo, stack)[0]
-    else:
-        raise NetlistError(f"{item.name}: cannot tell the DC paths of {item.model}, which is neither "
-                           f"a kit device konlay knows nor a subcircuit of the netlist")
-    if len(kinds) != len(item.nodes):
-        raise NetlistError(f"{item.name}: {item.model} has {len(kinds)} terminals, the line gives {len(item.nodes)}")
-    return kinds
+        letter = item.name[0].lower()
+        model = item.model.lower()
+        if letter in ELEMENT_PATHS or model in KIT_PATHS:
+            count, groups = (len(item.nodes), ELEMENT_PATHS[letter]) if letter in ELEMENT_PATHS else KIT_PATHS[model]
+            if len(item.nodes) != count:
+                raise NetlistError(f"{item.name}: {item.model} has {count} terminals, the line gives {len(item.nodes)}")
+            for node in item.nodes:
+                yield (flat(node),)
+            for group in groups:
+                yield tuple(flat(item.nodes[index]) for index in group)
+        elif model in circuits:
+            called = circuits[model]
+            if len(called.ports) != len(item.nodes):
+                raise NetlistError(f"{item.name}: {item.model} has {len(called.ports)} ports, the line gives {len(item.nodes)}")
+            inner = {port: flat(node) for port, node in zip(called.ports, item.nodes)}
+            yield from _paths(circuits, called, inner, f"{prefix}{item.name}.", stack)
+        else:
+            raise NetlistError(f"{item.name}: cannot tell the DC paths of {item.model}, which is neither "
+                               f"a kit device konlay knows nor a subcircuit of the netlist")

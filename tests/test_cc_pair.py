@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -94,3 +95,65 @@ def test_layout_follows_the_schematic(tmp_path):
         if cell.is_pcell_variant() and cell.pcell_declaration().name() == "nmosHV":
             lengths.add(cell.pcell_parameters_by_name()["l"])
     assert lengths == {"2.000u"}
+
+
+# SCHEMATICS THAT MUST BE REFUSED
+
+PAIRS = Path(__file__).resolve().parent / "cases" / "pairs"
+REFUSED = [
+    ("ng_zero", "XMA (line 3) and XMB (line 4): ng=0 is fewer fingers than the 2 units"),
+    ("ng_below_units", "XMA (line 3) and XMB (line 4): ng=1 is fewer fingers than the 2 units"),
+    ("no_w", "XMA (line 3) gives no w, and konlay takes no default"),
+    ("no_l", "XMB (line 4) gives no l, and konlay takes no default"),
+    ("three_nodes", "three_nodes.spice:3: XMA gives 3 nodes, a sg13_hv_nmos has 4"),
+    ("five_nodes", "five_nodes.spice:3: XMA gives 5 nodes, a sg13_hv_nmos has 4"),
+    ("shared_gate", "XMA (line 3) and XMB (line 4): they share the gate net GA"),
+    ("shared_drain", "XMA (line 3) and XMB (line 4): they share the drain net DA"),
+    ("parameter_twice", "parameter_twice.spice:4: XMB gives w twice (w=8u and w=4u)"),
+    ("unknown_suffix", "w '4x' is not a number: konlay reads a plain number, or one with one of ngspice's scale factors"),
+    ("not_text", "not_text.spice is not a text netlist"),
+    ("finger_off_grid", "finger width 1.1250 um (w=4.5u, ng=4) is not a multiple of 10 nm"),
+]
+
+
+def build_pair(path):
+    layout = tech.new_layout()
+    circuit = netlist.read(path, "pair")
+    return from_netlist(layout, circuit, "sg13_hv_nmos")
+
+
+@pytest.mark.parametrize("name, message", REFUSED, ids=[case[0] for case in REFUSED])
+def test_bad_schematic_is_refused(name, message):
+    with pytest.raises((netlist.NetlistError, devices.DeviceError), match=re.escape(message)):
+        build_pair(PAIRS / f"{name}.spice")
+
+
+@pytest.mark.parametrize("name", [case[0] for case in REFUSED])
+def test_corrected_schematic_builds(name):
+    pair, nets = build_pair(PAIRS / f"{name}_fixed.spice")
+    assert pair.gate_count("A") == pair.gate_count("B") > 0
+    assert len({nets[key] for key in ("GA", "GB", "DA", "DB", "S")}) == 5
+
+
+def test_suffixes_read_as_ngspice_reads_them():
+    pair, _nets = build_pair(PAIRS / "unknown_suffix_fixed.spice")
+    assert pair.gate_count("A") == 4
+    assert devices.parse_value("4U") == devices.parse_value("4um") == pytest.approx(4e-6)
+    assert devices.parse_value("2Meg") == pytest.approx(2e6)
+    assert devices.parse_value("2M") == pytest.approx(2e-3)
+    assert devices.parse_value("1mil") == pytest.approx(25.4e-6)
+
+
+@pytest.mark.parametrize("ng, units, message", [
+    (4.7, 2, "ng 4.7 is not a whole number"),
+    ("4.7", 2, "ng '4.7' is not a whole number"),
+    (4, 4.7, "units per device 4.7 is not a whole number"),
+    (True, 2, "ng True is not a whole number"),
+])
+def test_counts_are_never_truncated(layout, ng, units, message):
+    with pytest.raises(devices.DeviceError, match=message):
+        cc_pair(layout, "nmos", "4u", "0.5u", ng, units)
+
+
+def test_whole_counts_of_another_type_are_taken(layout):
+    assert cc_pair(layout, "nmos", "4u", "0.5u", 4.0, 2.0).gate_count("A") == 4

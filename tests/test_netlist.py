@@ -41,3 +41,27 @@ def test_missing_netlist(tmp_path):
 def test_missing_cell():
     with pytest.raises(netlist.NetlistError, match="has no .subckt ccia"):
         netlist.read(CASES / "continued.spice", "ccia")
+
+
+# DC PATHS
+
+def floating(name, cell):
+    return netlist.floating_nets(netlist.read_all(CASES / f"{name}.spice"), cell)
+
+
+def test_island_tied_by_a_resistor_floats():
+    assert floating("island", "island") == ["N", "Q"]
+
+
+def test_island_with_a_resistor_to_a_port_passes():
+    assert floating("island_to_port", "island") == []
+
+
+def test_inner_net_of_a_call_is_named_by_its_instance():
+    assert floating("island_inside", "top") == ["XT1.M"]
+    assert floating("island_inside", "tee") == ["M"]
+
+
+def test_floating_check_of_a_missing_cell_fails():
+    with pytest.raises(netlist.NetlistError, match="no subcircuit ccia"):
+        floating("island", "ccia")

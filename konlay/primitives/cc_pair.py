@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -67,19 +68,29 @@ def cc_pair(layout, kind, w, l, ng, units_per_device=2, rows=1, name="cc_pair"):
     dummy on each side, tied to the common source S. Nets: GA, GB, DA, DB, S, and for a
     pmos pair also B, the n-well tap ring.
     """
+    if kind not in devices.MOS:
+        raise devices.DeviceError(f"unknown MOS kind {kind!r}: use one of {sorted(devices.MOS)}")
     w_m = devices.parse_value(w, "w")
     l_m = devices.parse_value(l, "l")
-    try:
-        fingers = int(ng)
-    except (TypeError, ValueError):
-        raise devices.DeviceError(f"ng {ng!r} is not a whole number") from None
-    order = pattern(units_per_device, rows)
-    if fingers % units_per_device:
-        raise devices.DeviceError(f"ng={fingers} does not split into {units_per_device} equal units")
-    unit_fingers = fingers // units_per_device
+    fingers = devices.whole(ng, "ng")
+    units = devices.whole(units_per_device, "units per device")
+    order = pattern(units, devices.whole(rows, "rows"))
+    given = f"w={w}, ng={ng}"
+    if fingers < units:
+        raise devices.DeviceError(f"ng={ng} is fewer fingers than the {units} units of each device, "
+                                  "which need at least one each")
+    if fingers % units:
+        raise devices.DeviceError(f"ng={ng} does not split into {units} equal units")
+    unit_fingers = fingers // units
     finger_um = w_m * 1e6 / fingers
-    if finger_um < MIN_FINGER - 1e-9:
-        raise devices.DeviceError(f"finger width {finger_um:.3f} um is below the pair's {MIN_FINGER} um")
+    low, high = devices.MOS[kind][2]
+    if finger_um < max(low, MIN_FINGER) - 1e-9:
+        raise devices.DeviceError(f"finger width {finger_um:.3f} um ({given}) is below the pair's {MIN_FINGER} um")
+    if finger_um > high + 1e-9:
+        raise devices.DeviceError(f"finger width {finger_um:.3f} um ({given}) is outside the PCell's range "
+                                  f"{low} to {high} um")
+    if abs(finger_um * 100 - round(finger_um * 100)) > 1e-6:
+        raise devices.DeviceError(f"finger width {finger_um:.4f} um ({given}) is not a multiple of 10 nm")
 
     unit = devices.mos(layout, kind, f"{finger_um * unit_fingers:.4f}u", l, unit_fingers)
     dummy = devices.mos(layout, kind, f"{finger_um:.4f}u", l, 1)
@@ -219,19 +230,37 @@ def from_netlist(layout, circuit, model, units_per_device=2, rows=1, name=None):
     chosen = [item for item in circuit.instances if item.model.lower() == model.lower()]
     if len(chosen) != 2:
         raise devices.DeviceError(f"{circuit.name}: a pair needs exactly two {model} devices, found {len(chosen)}")
-    first, second = chosen
-    for key in ("w", "l", "ng"):
-        if devices.parse_value(first.params.get(key, "1"), key) != devices.parse_value(second.params.get(key, "1"), key):
-            raise devices.DeviceError(f"{circuit.name}: {first.name} and {second.name} differ in {key}")
-    if "m" in first.params and str(first.params["m"]) != "1" or "m" in second.params and str(second.params["m"]) != "1":
-        raise devices.DeviceError(f"{circuit.name}: a pair device with m other than 1")
-    if first.nodes[2] != second.nodes[2] or first.nodes[3] != second.nodes[3]:
-        raise devices.DeviceError(f"{circuit.name}: {first.name} and {second.name} need a common source and bulk")
     kind = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}.get(model.lower())
     if kind is None:
         raise devices.DeviceError(f"{model} is not a device a pair is drawn from")
-    pair = cc_pair(layout, kind, first.params["w"], first.params["l"], first.params.get("ng", "1"),
-                   units_per_device, rows, name or f"{circuit.name}_{kind}")
+    first, second = chosen
+    where = f"{circuit.name}: {first.name} (line {first.line}) and {second.name} (line {second.line})"
+    for item in chosen:
+        for key in ("w", "l"):
+            if key not in item.params:
+                raise devices.DeviceError(f"{circuit.name}: {item.name} (line {item.line}) gives no {key}, "
+                                          "and konlay takes no default for it")
+        if str(item.params.get("m", "1")) != "1":
+            raise devices.DeviceError(f"{circuit.name}: {item.name} (line {item.line}) has m={item.params['m']}; "
+                                      "a pair device takes m=1 only")
+    try:
+        for key in ("w", "l", "ng"):
+            read = devices.whole if key == "ng" else devices.parse_value
+            values = [read(item.params.get(key, "1"), key) for item in chosen]
+            if not math.isclose(values[0], values[1], rel_tol=1e-9):
+                raise devices.DeviceError(f"they differ in {key} ({first.params.get(key, '1')} and "
+                                          f"{second.params.get(key, '1')})")
+        drains, gates = (first.nodes[0], second.nodes[0]), (first.nodes[1], second.nodes[1])
+        for what, nets in (("drain", drains), ("gate", gates)):
+            if nets[0].lower() == nets[1].lower():
+                raise devices.DeviceError(f"they share the {what} net {nets[0]}, and a pair draws a {what} "
+                                          "track for each device")
+        if first.nodes[2].lower() != second.nodes[2].lower() or first.nodes[3].lower() != second.nodes[3].lower():
+            raise devices.DeviceError("they need a common source and bulk")
+        pair = cc_pair(layout, kind, first.params["w"], first.params["l"], first.params.get("ng", "1"),
+                       units_per_device, rows, name or f"{circuit.name}_{kind}")
+    except devices.DeviceError as error:
+        raise devices.DeviceError(f"{where}: {error}") from None
     nets = {"DA": first.nodes[0], "GA": first.nodes[1], "DB": second.nodes[0], "GB": second.nodes[1],
             "S": first.nodes[2], "B": first.nodes[3]}
     return pair, nets

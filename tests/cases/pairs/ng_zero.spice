@@ -1,0 +1,5 @@
+* both devices with no finger
+.subckt pair GA GB DA DB S VSS
+XMA DA GA S VSS sg13_hv_nmos w=4u l=0.5u ng=0
+XMB DB GB S VSS sg13_hv_nmos w=4u l=0.5u ng=0
+.ends

@@ -1,0 +1,5 @@
+* a width in a unit ngspice would drop
+.subckt pair GA GB DA DB S VSS
+XMA DA GA S VSS sg13_hv_nmos w=4x l=0.5u ng=4
+XMB DB GB S VSS sg13_hv_nmos w=4x l=0.5u ng=4
+.ends
