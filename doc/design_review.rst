@@ -49,7 +49,7 @@ First review
      - The T-bridge mid node has no DC path.
      - high
      - A pseudo-resistor from M to S, and the netlist reader flags any net joined by capacitors alone. No rshunt in any bench.
-     - konlay/netlist.py flags every net that only capacitors and gates touch. tests/test_ota.py shows that the T-bridge's M fails alone and passes with a pseudo-resistor to S, and that the OTA has no such net. The sizing counts the pseudo-resistor from M to S in the noise and shows that S takes over an hour to find its DC level at ss_cold, so the CCIA schematic needs a start-up reset. The check runs on the CCIA netlist once it exists.
+     - konlay/netlist.py flags every net from which no DC path (a channel, a junction or a resistor) leads to a port or ground, inner nets of sub-cells included. tests/test_ota.py shows that the T-bridge's M fails alone and passes with a pseudo-resistor to S, and that the OTA has no such net. tests/test_netlist.py shows that two nets tied by a resistor but reached by capacitors alone both fail, and pass with a resistor to a port. The sizing counts the pseudo-resistor from M to S in the noise and shows that S takes over an hour to find its DC level at ss_cold, so the CCIA schematic needs a start-up reset. The check runs on the CCIA netlist once it exists.
    * - R8
      - The frozen-chopper noise bench has no defined phase.
      - high
@@ -92,7 +92,7 @@ The second reading worked three cases through the plan without simulating them. 
    * - C1
      - An ordinary electrode offset saturates the shared OTA. 20 mV on channel 1 asks ±2 V differential of Y, so both channels clip.
      - An offset range of ±50 mV on either or both channels, a DC servo loop per channel with Chp of Cin/40, a corner below 1 Hz and its noise counted, a power-on reset with a 1 s recovery bound, and the tone and crosstalk benches rerun with full offset.
-     - Still open and listed. benches/ota shows it at every corner: 20 mV on channel 1 moves Y by 0.83 V instead of 4 V at tt, a listed miss in doc/ota_table.md. The rows offset_gain_ch1 and offset_gain_ch2 of signoff/ccia.toml are printed, not yet binding, and the case is named in the pending row of gain_ch1.
+     - Still open and listed. benches/ota shows it at every corner: 20 mV on channel 1 moves Y by 0.83 V instead of 4 V at tt, a listed miss in doc/ota_table.md. The rows offset_gain_ch1 and offset_gain_ch2 are now binding rows of the locked ccia.limits.toml, and they stand in signoff/pending until the DC servo and the offset bench exist.
    * - C2
      - At 18 dB the VGA must swing almost rail to rail, because the cross term reaches it unfiltered.
      - A second-order low-pass inside the VGA with at least 20 dB at f1 and at most 0.1 dB of loss up to 500 Hz, at most 0.2 pF on each OUT pin, and a run of the CCIA driving the VGA at 18 dB with 4 mVpp on both channels.

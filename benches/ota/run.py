@@ -24,8 +24,18 @@ STACK = {  # device: model
     "xmnc1": "sg13_hv_nmos", "xmn1": "sg13_hv_nmos", "xmnt": "sg13_hv_nmos",
 }
 CASCODES = ("xmpc1", "xmnc1")
-SWING = 0.2           # V per side of Y, taken off the cascodes' headroom
-UNIT = 100e-15
+
+
+def _sizing():
+    spec = importlib.util.spec_from_file_location("ccia_sizing", ROOT / "blocks" / "ccia" / "sizing.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+SIZING = _sizing()
+DESIGN = SIZING.Design()
+
 STEP = 2e-3           # V, differential input step
 FEEDBACK = 1e12       # Ohm, the bench's stand-in for the pseudo-resistors
 
@@ -67,13 +77,15 @@ def characterise(corner, work, netlist=NETLIST):
     vds = {device: _value(point, f"xota.{device}.vds") for device in STACK}
     vdsat = {device: _value(point, f"xota.{device}.vdss") for device in STACK}
     for device, margin in measure.headroom(vds, vdsat).items():
-        figures[f"headroom_{device}_mv"] = (margin - (SWING if device in CASCODES else 0.0)) * 1e3
+        figures[f"headroom_{device}_mv"] = (margin - (DESIGN.swing if device in CASCODES else 0.0)) * 1e3
     gm = _value(point, "xota.xmp1.gm") + _value(point, "xota.xmn1.gm")
     cp = _value(point, "xota.xmp1.cgg") + _value(point, "xota.xmn1.cgg")
     figures["branch_ua"] = abs(_value(point, "xota.xmp1.ids")) * 1e6
     figures["gm_us"] = gm * 1e6
     figures["cp_ff"] = cp * 1e15
-    beta = bridge.beta(2 * 10 * UNIT, cp, UNIT, UNIT, 8 * UNIT)
+    cin, c1, c2, c3 = (count * DESIGN.unit for count in (DESIGN.cin_units, DESIGN.c1_units,
+                                                           DESIGN.c2_units, DESIGN.c3_units))
+    beta = bridge.beta(2 * cin, cp, c1, c2, c3)
     figures["beta_inverse"] = 1 / beta
 
     # OPEN LOOP
@@ -100,7 +112,7 @@ def characterise(corner, work, netlist=NETLIST):
     output = np.real(step["yp"] - step["yn"])
     figures["tau_ns"] = measure.settling_tau(seconds, output, 1e-6 + 2e-9) * 1e9
     tau = figures["tau_ns"] * 1e-9
-    losses = [budgets.settling_loss(tau, frequency, 1 / 640e3) for frequency in (10e3, 20e3)]
+    losses = [budgets.settling_loss(tau, frequency, 1 / DESIGN.clock) for frequency in (DESIGN.f1, DESIGN.f2)]
     figures["systematic_pct"] = budgets.systematic(*losses) * 100
     figures["closed_gain_db"] = 20 * math.log10(abs(output[-1] - output[0]) / STEP)
 
@@ -246,11 +258,7 @@ def _format(value):
 
 
 def design_figures():
-    spec = importlib.util.spec_from_file_location("ccia_sizing", ROOT / "blocks" / "ccia" / "sizing.py")
-    sizing = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(sizing)
-    design = sizing.Design()
-    figures = {corner: sizing.evaluate(design, corner) for corner in CORNERS}
+    figures = {corner: SIZING.evaluate(DESIGN, corner) for corner in CORNERS}
     for values in figures.values():
         values["ota_referred_nv"] = values["ota_noise_nv"] * values["noise_gain"]
     return figures
