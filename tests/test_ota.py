@@ -101,6 +101,74 @@ def test_headroom_and_rise_time():
         measure.rise_time(time, -time)
 
 
+def test_step_gain_of_a_known_step():
+    output = np.concatenate([np.full(10, -0.4), np.linspace(-0.4, 0.4, 50), np.full(10, 0.4)])
+    assert measure.step_gain_db(output, 8e-3) == pytest.approx(40.0, abs=1e-9)
+    assert measure.step_gain_db(-output, 8e-3) == pytest.approx(40.0, abs=1e-9)
+    with pytest.raises(measure.MeasureError, match="does not move"):
+        measure.step_gain_db(np.zeros(10), 8e-3)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.step_gain_db(output, 0.0)
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.step_gain_db(np.append(output, np.nan), 8e-3)
+
+
+def test_farthest_level_in_both_orders():
+    assert measure.farthest([1.62, 1.56], 1.65) == 1.56
+    assert measure.farthest([1.56, 1.62], 1.65) == 1.56
+    assert measure.farthest([1.70, 1.62], 1.65) == 1.70
+    with pytest.raises(measure.MeasureError, match="no points"):
+        measure.farthest([], 1.65)
+
+
+def test_tail_mean_of_a_ringing_current():
+    time = np.linspace(0, 200e-6, 4001)
+    ringing = 18.7e-6 + 0.3e-6 * (-1) ** np.arange(len(time))
+    assert measure.tail_mean(time, ringing, 20e-6) == pytest.approx(18.7e-6, rel=0.002)
+    assert ringing[-1] != pytest.approx(18.7e-6, rel=0.01)
+    with pytest.raises(measure.MeasureError, match="fewer than 10 points"):
+        measure.tail_mean(time, ringing, 1e-7)
+    with pytest.raises(measure.MeasureError, match="differ in length"):
+        measure.tail_mean(time, ringing[:-1], 20e-6)
+
+
+def stack(margins):
+    """An operating point whose devices have the given VDS - vdsat, in V."""
+    return {device: {"vds": 0.5 + margins.get(device, 0.3), "vdss": 0.5} for device in run.STACK}
+
+
+def test_least_headroom_over_both_swings_in_both_orders():
+    high = stack({"xmpc2": 0.05, "xmnc1": 0.2})
+    low = stack({"xmpc1": 0.1, "xmnc2": 0.01})
+    for order in ((high, low), (low, high)):
+        least = run.least_headroom(order)
+        assert least["cascode_p"] == pytest.approx(0.05)
+        assert least["cascode_n"] == pytest.approx(0.01)
+        assert least["tail_p"] == pytest.approx(0.3)
+
+
+def test_least_headroom_of_a_missing_device_fails():
+    broken = stack({})
+    del broken["xmnc2"]
+    with pytest.raises(measure.MeasureError, match="no operating point of xmnc2"):
+        run.least_headroom([stack({}), broken])
+    with pytest.raises(measure.MeasureError, match="no operating point"):
+        run.least_headroom([])
+
+
+def test_missing_trace_fails():
+    with pytest.raises(measure.MeasureError, match="no trace xota.xmpt.vdss in the run"):
+        run._point({"xota.xmpt.vds": np.array([0.5])})
+
+
+def test_input_capacitance_against_a_hand_sum():
+    devices = {name: {"gm": 1e-4, "gmb": 0.0, "cgg": 300e-15, "cgd": 0.0, "cgsol": 50e-15, "cgdol": 40e-15}
+               for name in ("xmp1", "xmn1", "xmpc1", "xmnc1")}
+    devices["xmnc1"]["gm"] = 2e-4
+    # each input: cgg + overlaps + cgdol times its drain gain, 1 for the pmos and 0.5 for the nmos
+    assert run.input_capacitance(devices) == pytest.approx((300 + 90 + 40 * 1.0 + 300 + 90 + 40 * 0.5) * 1e-15)
+
+
 def test_missing_and_garbled_raw(tmp_path):
     with pytest.raises(spice.SpiceError, match="cannot read raw file"):
         spice.read_raw(tmp_path / "none.raw")
@@ -116,8 +184,9 @@ def fake_results(changes=None):
     keys = {key for _item, key, *_rest in run.ROWS}
     results = {corner: {key: 1.0 for key in keys} for corner in run.CORNERS}
     for corner in run.CORNERS:
-        results[corner].update(phase_margin_deg=80.0, closed_gain_db=40.0, output_cm_v=1.65,
-                               loop_error_db=0.0, systematic_pct=0.0, startup_error_pct=0.0, offset_step_v=4.0)
+        results[corner].update(phase_margin_deg=80.0, closed_gain_db=40.0, full_gain_db=40.0, output_cm_v=1.65,
+                               swing_cm_v=1.65, cm_error_mv=0.0, full_gain_error_db=0.0, loop_error_db=0.0,
+                               systematic_pct=0.0, startup_error_pct=0.0, offset_step_v=4.0)
     for (corner, key), value in (changes or {}).items():
         results[corner][key] = value
     return results
@@ -135,6 +204,24 @@ def test_table_flags_just_past_each_limit():
     _text, failures = run.table(fake_results({("ff_hot", "avdd_ua"): 30.01,
                                                ("ss_cold", "phase_margin_deg"): 59.9}), fake_sizing(), times)
     assert failures == ["AVDD current at ff_hot", "phase margin at ss_cold"]
+
+
+@pytest.mark.parametrize("key, inside, outside, item", [
+    ("swing_cm_v", 1.55, 1.5499, "output common mode with Y held at the swing"),
+    ("swing_cm_v", 1.75, 1.7501, "output common mode with Y held at the swing"),
+    ("cm_error_mv", -20.0, -20.01, "quiet output common mode against VCM"),
+    ("cm_error_mv", 20.0, 20.01, "quiet output common mode against VCM"),
+    ("full_gain_error_db", -0.03, -0.0301, "full-step gain against the small step"),
+    ("full_gain_error_db", 0.03, 0.0301, "full-step gain against the small step"),
+    ("headroom_cascode_n_mv", 0.0, -0.01, "headroom at the swing, nmos cascode"),
+    ("full_gain_db", 40.33, 40.331, "closed-loop gain, channel 1, 8 mV step across the swing"),
+])
+def test_swing_rows_just_past_their_limits(key, inside, outside, item):
+    times = {corner: {bench: 0.0 for bench in run.BENCHES} for corner in run.CORNERS}
+    _text, failures = run.table(fake_results({("ss_cold", key): inside}), fake_sizing(), times)
+    assert failures == []
+    _text, failures = run.table(fake_results({("ss_cold", key): outside}), fake_sizing(), times)
+    assert failures == [f"{item} at ss_cold"]
 
 
 def test_table_picks_the_largest_difference_in_both_orders():
@@ -160,7 +247,7 @@ def test_gbw_against_gm_over_load(tt_figures):
 
 def test_tau_against_beta_and_gbw(tt_figures):
     expected = tt_figures["beta_inverse"] / (2 * math.pi * tt_figures["gbw_20k_mhz"] * 1e6)
-    assert tt_figures["tau_ns"] * 1e-9 == pytest.approx(expected, rel=0.15)
+    assert tt_figures["tau_ns"] * 1e-9 == pytest.approx(expected, rel=0.05)
 
 
 def test_reference_against_the_bias_equation(tmp_path):

@@ -1,4 +1,4 @@
-* Common-mode loop: 1 uA pushed into both outputs for 2 us, then released
+* Common-mode loop: 0.1 uA pushed into both outputs for 2 us, then released
 $header
 .options gmin=1e-18 abstol=1e-18
 .include $ota
@@ -8,8 +8,8 @@ Vdd avdd 0 3.3
 Vcm cm 0 1.65
 Vin1p in1p cm 0
 Vin1n in1n cm 0
-Ipushp 0 yp pulse(0 1u 1u 1n 1n 2u 10)
-Ipushn 0 yn pulse(0 1u 1u 1n 1n 2u 10)
+Ipushp 0 yp pulse(0 0.1u 1u 1n 1n 2u 10)
+Ipushn 0 yn pulse(0 0.1u 1u 1n 1n 2u 10)
 XOTA sp sn yp yn avdd 0 ota
 .save v(yp) v(yn)
 .tran 2n 8u

@@ -106,3 +106,34 @@ def rise_time(time, value, fraction=0.9):
         raise MeasureError("the final value is not positive")
     reached = np.nonzero(value >= fraction * final)[0]
     return float(time[reached[0]])
+
+
+def step_gain_db(output, step):
+    """Closed-loop gain of a step, from the output's first and last samples."""
+    output = np.real(_finite("output", output))
+    if len(output) < 2:
+        raise MeasureError("fewer than 2 points in the step")
+    if not step > 0:
+        raise MeasureError(f"input step {step!r} V is not positive")
+    moved = abs(output[-1] - output[0])
+    if moved == 0:
+        raise MeasureError("the output does not move")
+    return float(20 * math.log10(moved / step))
+
+
+def farthest(values, target):
+    """The value farthest from `target`."""
+    values = [float(value) for value in _finite("values", values)]
+    return max(values, key=lambda value: abs(value - target))
+
+
+def tail_mean(time, value, span):
+    """Time-weighted mean of the last `span` seconds."""
+    time = np.real(_finite("time", time))
+    value = np.real(_finite("value", value))
+    if len(time) != len(value):
+        raise MeasureError("time and value differ in length")
+    chosen = time >= time[-1] - span
+    if chosen.sum() < 10:
+        raise MeasureError(f"fewer than 10 points in the last {span:g} s")
+    return float(np.trapezoid(value[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0]))

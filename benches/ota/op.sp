@@ -1,4 +1,4 @@
-* OTA operating point in the closed loop
+* OTA operating point in the closed loop, Y held at +-shift per side
 $header
 .options gmin=1e-18 abstol=1e-18
 .include $ota
@@ -9,6 +9,6 @@ Vcm cm 0 1.65
 Vin1p in1p cm 0
 Vin1n in1n cm 0
 XOTA sp sn yp yn avdd 0 ota
-.save v(yp) v(yn) v(sp) i(vdd) $saves
+.save v(yp) v(yn) v(sp) v(sn) v(xota.vcm) i(vdd) $saves
 .op
 .end
