@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from konlay import netlist
-from konlay.sizing import bridge, budgets, mos, passives, pseudo, spice
+from konlay.sizing import bridge, budgets, cp, mos, passives, pseudo, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 FF = 1e-15
@@ -54,8 +54,38 @@ def test_device_noise_against_noise_analysis(tmp_path):
     traces = spice.run(deck, tmp_path / "noise", "noise")
     frequency = np.real(traces["frequency"])
     density = np.abs(traces["inoise_spectrum"]) * 1e9
-    assert np.interp(1e3, frequency, density) == pytest.approx(point["vn1k_nv"], rel=0.05)
-    assert np.interp(1e4, frequency, density) == pytest.approx(point["vn10k_nv"], rel=0.05)
+    low, high = (np.interp(at, frequency, density) for at in (1e3, 1e4))
+    assert low == pytest.approx(point["vn1k_nv"], rel=0.05)
+    assert high == pytest.approx(point["vn10k_nv"], rel=0.05)
+    # Two points of a + b/f give the flicker corner b/a.
+    ratio = (low / high) ** 2
+    assert (ratio - 1) / (1e-3 - ratio * 1e-4) == pytest.approx(point["sfl_um"] / point["sid_um"], rel=0.1)
+
+
+def test_gate_capacitance_against_ac_analysis(tmp_path):
+    table = mos.Table.of("sg13_hv_nmos", "tt")
+    width, length, fingers = 256.0, 1.0, 32
+    point = table.at_vgs(length, 0.55)
+    deck = "\n".join([
+        "* gate capacitance of one fingered device, drain, source and bulk at AC ground", spice.header("tt"),
+        f"XM1 d g 0 0 sg13_hv_nmos w={width:g}u l={length:g}u ng={fingers}",
+        "Vg g 0 dc 0.55 ac 1", f"Vd d 0 {mos.VDS}", ".ac lin 1 10k 10k", ".end"]) + "\n"
+    traces = spice.run(deck, tmp_path / "gate", "gate")
+    measured = -np.imag(traces["i(vg)"][0]) / (2 * math.pi * 1e4) / FF
+    finger = width / fingers
+    sized = (point["cgg_um2"] * width * length + (point["cgsol_um"] + point["cgdol_um"]) * width
+             + (point["cfr_um"] + point["cfrd_um"]) * finger + point["cgbov_um"] * length * fingers)
+    assert sized == pytest.approx(measured, rel=0.01)
+    # The overlaps alone, about 0.28 fF/um a side, are nearly a third of the gate here.
+    assert 0.2 < point["cgsol_um"] < 0.4 and 0.2 < point["cgdol_um"] < 0.4
+
+
+@pytest.mark.parametrize("model", mos.MODELS)
+def test_body_transconductance_in_weak_inversion(model):
+    # gmb/gm is n - 1 in weak inversion, with n from the table's own gm/ID.
+    point = mos.Table.of(model, "tt").at_vgs(2.0, 0.25)
+    n = 1 / (point["gm_id"] * budgets.thermal_voltage(27))
+    assert point["gmb_gm"] == pytest.approx(n - 1, rel=0.03)
 
 
 def test_table_lookups_out_of_range():
@@ -72,14 +102,23 @@ def test_missing_and_garbled_tables(tmp_path):
     with pytest.raises(mos.TableError, match="cannot read gm/ID table"):
         mos.Table(tmp_path / "none.csv")
     good = (mos.TABLES / "sg13_hv_nmos_tt.csv").read_text().splitlines()
-    garbled = tmp_path / "garbled.csv"
-    garbled.write_text("\n".join(good[:5] + ["0,2,0.5,1e-9,abc,1,1,1,1,1,1,1,1"] + good[5:]) + "\n")
-    with pytest.raises(mos.TableError, match="is garbled"):
-        mos.Table(garbled)
-    short = tmp_path / "short.csv"
-    short.write_text("\n".join(good[:5] + ["0,2,0.5"]) + "\n")
-    with pytest.raises(mos.TableError, match="is garbled"):
-        mos.Table(short)
+    ones = ["1"] * len(mos.COLUMNS)
+    for index, word in ((4, "abc"), (len(mos.COLUMNS) - 1, "nan"), (mos.COLUMNS.index("cgdol_um"), "")):
+        row = ones[:index] + [word] + ones[index + 1:]
+        garbled = tmp_path / f"garbled{index}.csv"
+        garbled.write_text("\n".join(good[:5] + [",".join(row)] + good[5:]) + "\n")
+        with pytest.raises(mos.TableError, match="is garbled"):
+            mos.Table(garbled)
+    for row in (ones[:-1], ones + ["1"]):
+        short = tmp_path / "short.csv"
+        short.write_text("\n".join(good[:5] + [",".join(row)]) + "\n")
+        with pytest.raises(mos.TableError, match="is garbled"):
+            mos.Table(short)
+    old = tmp_path / "old.csv"
+    old.write_text("vsb,l_um,vgs,id_um,gm_id,gm_gds,cgg_um2,vth,vdsat,sid_um,sfl_um,vn1k_nv,vn10k_nv\n"
+                   "0,2,0.5,1e-9,20,1,1,1,1,1,1,1,1\n")
+    with pytest.raises(mos.TableError, match="the header is not"):
+        mos.Table(old)
     header = tmp_path / "header.csv"
     header.write_text("vgs,id\n0.5,1e-9\n")
     with pytest.raises(mos.TableError, match="the header is not"):
@@ -266,6 +305,15 @@ def test_design_meets_every_budget():
     assert failures == []
 
 
+def test_listed_miss_is_printed_but_a_new_failure_fails():
+    sizing = load_sizing()
+    text, _figures, failures = sizing.table(sizing.Design())
+    row = next(line for line in text.splitlines() if line.startswith("| flicker corner of the nmos input"))
+    assert "(listed miss)" in row and failures == []
+    _text, _figures, failures = sizing.table(sizing.Design(branch_ratio=20.0))
+    assert "AVDD current at ff_hot" in failures
+
+
 def test_input_stage_schematic_follows_the_design():
     design = load_sizing().Design()
     circuit = netlist.read(ROOT / "blocks/ota_input_stage/ota_input_stage.spice", "ota_input_stage")
@@ -274,6 +322,51 @@ def test_input_stage_schematic_follows_the_design():
         assert float(params["w"].rstrip("u")) == device.width
         assert float(params["l"].rstrip("u")) == device.length
         assert int(params["ng"]) == device.fingers
+
+
+# INPUT CAPACITANCE
+
+def test_input_capacitance_against_ota_bench(tmp_path):
+    sizing = load_sizing()
+    design = sizing.Design()
+    circuit = netlist.read(cp.NETLIST, "ota")
+    for name, device in (("XMNC1", design.cascode_n), ("XMPC1", design.cascode_p)):
+        params = circuit.instance(name).params
+        assert (float(params["w"].rstrip("u")), float(params["l"].rstrip("u"))) == (device.width, device.length)
+    # The bench runs the OTA with its input pair at the design's sizes, which the schematic may not have yet.
+    resized = tmp_path / "ota.spice"
+    resized.write_text(cp.with_inputs(cp.NETLIST.read_text(), design))
+    measured = cp.measure("tt", tmp_path / "cp", resized)
+    assert measured["sp"] == pytest.approx(measured["sn"], rel=1e-3)
+    assert sizing.evaluate(design, "tt")["cp_ff"] * FF == pytest.approx(measured["sp"], rel=0.05)
+
+
+def test_input_capacitance_reader_refuses_bad_runs():
+    good = {"frequency": np.array([1e4 + 0j]), "sp": np.array([0.5 + 0j]), "sn": np.array([-0.5 + 0j]),
+            "i(vip)": np.array([3e-8j]), "i(vin)": np.array([-3e-8j])}
+    assert cp.capacitance(good)["sp"] == pytest.approx(3e-8 / 0.5 / (2 * math.pi * 1e4))
+    cases = [
+        ({"i(vin)": None}, "no trace i\\(vin\\)"),
+        ({"frequency": np.array([1e3])}, "not one point at 10000 Hz"),
+        ({"frequency": np.array([1e4, 2e4])}, "not one point"),
+        ({"i(vip)": np.array([complex("nan")])}, "not one finite point"),
+        ({"sp": np.array([0j])}, "sp is not driven"),
+        ({"i(vin)": np.array([3e-8j])}, "on sn is .* not positive"),
+    ]
+    for change, message in cases:
+        traces = {key: value for key, value in {**good, **change}.items() if value is not None}
+        with pytest.raises(cp.CapacitanceError, match=message):
+            cp.capacitance(traces)
+
+
+def test_input_pair_resized_in_a_copy_only():
+    design = load_sizing().Design()
+    text = cp.with_inputs(cp.NETLIST.read_text(), design)
+    changed = [(old, new) for old, new in zip(cp.NETLIST.read_text().splitlines(), text.splitlines()) if old != new]
+    assert all(new.split()[0] in cp.INPUTS for _old, new in changed)
+    assert f"w={design.input_n.width:g}u l={design.input_n.length:g}u ng={design.input_n.fingers}" in text
+    with pytest.raises(cp.CapacitanceError, match="has no XMP2"):
+        cp.with_inputs("\n".join(line for line in text.splitlines() if not line.startswith("XMP2")), design)
 
 
 def test_ngspice_log_problems():

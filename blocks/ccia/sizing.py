@@ -30,8 +30,10 @@ class Design:
     mid_parasitic: float = 2e-15      # M to ground: C1 and C2 bottom plates face M, C3's faces VSS
     y_to_s: float = 0.2e-15           # the budget, with S shielded
     # OTA
-    input_n: Device = field(default_factory=lambda: Device(256.0, 1.0, 32))
-    input_p: Device = field(default_factory=lambda: Device(200.0, 1.0, 32))
+    # The input pair is small enough for 1/beta <= 300 and large enough for the noise
+    # budget. No area that meets 1/beta brings the flicker corner below f1.
+    input_n: Device = field(default_factory=lambda: Device(176.0, 1.0, 32))
+    input_p: Device = field(default_factory=lambda: Device(144.0, 1.0, 16))
     # The nmos cascode is long: its own gain divides the input pair's Cgd, which would
     # otherwise couple Y to S (0.3 fF at l = 2 um in the OTA bench).
     cascode_n: Device = field(default_factory=lambda: Device(128.0, 8.0, 16))
@@ -102,9 +104,19 @@ def evaluate(design, corner, pseudo_rows=None, passive_rows=None):
     gm_p = p_point["gm_id"] * branch
     gm = gm_n + gm_p
     figures.update(gm_id_n=n_point["gm_id"], gm_id_p=p_point["gm_id"], gm_us=gm * 1e6)
-    cp = (n_point["cgg_um2"] * design.input_n.width * design.input_n.length
-          + p_point["cgg_um2"] * design.input_p.width * design.input_p.length) * 1e-15
+    figures["flicker_corner_n_khz"] = n_point["sfl_um"] / n_point["sid_um"] / 1e3
+    figures["flicker_corner_p_khz"] = p_point["sfl_um"] / p_point["sid_um"] / 1e3
+
+    # INPUT CAPACITANCE, with each input's drain on its cascode's source
+    cascode_n = nmos.at_current(design.cascode_n.length, branch / design.cascode_n.width, 1.0)
+    cascode_p = pmos.at_current(design.cascode_p.length, branch / design.cascode_p.width,
+                                1.0 if design.pmos_well_on_avdd else 0.0)
+    cp_n, quiet_n, figures["drain_gain_n"] = input_capacitance(n_point, cascode_n, design.input_n)
+    cp_p, quiet_p, figures["drain_gain_p"] = input_capacitance(p_point, cascode_p, design.input_p)
+    cp = cp_n + cp_p
+    cp_noise = quiet_n + quiet_p
     figures["cp_ff"] = cp * 1e15
+    figures["cp_noise_ff"] = cp_noise * 1e15
 
     # BRIDGE at this corner's MIM value
     unit = design.unit * passive_rows[corner]["cmim_f"] / passive_rows["tt"]["cmim_f"]
@@ -124,9 +136,6 @@ def evaluate(design, corner, pseudo_rows=None, passive_rows=None):
     figures["slew_ns"] = 2 * design.swing * load / branch * 1e9
 
     # LOOP GAIN
-    cascode_n = nmos.at_current(design.cascode_n.length, branch / design.cascode_n.width, 1.0)
-    cascode_p = pmos.at_current(design.cascode_p.length, branch / design.cascode_p.width,
-                                1.0 if design.pmos_well_on_avdd else 0.0)
     rout_n = cascode_n["gm_gds"] * n_point["gm_gds"] / gm_n
     rout_p = cascode_p["gm_gds"] * p_point["gm_gds"] / gm_p
     rout = rout_n * rout_p / (rout_n + rout_p)
@@ -170,7 +179,7 @@ def evaluate(design, corner, pseudo_rows=None, passive_rows=None):
     current_n = (n_point["sid_um"] + n_point["sfl_um"] / f) * design.input_n.width
     current_p = (p_point["sid_um"] + p_point["sfl_um"] / f) * design.input_p.width
     ota = math.sqrt(2 * (current_n + current_p)) / gm
-    gain_noise = bridge.noise_gain(cin, 2 * cin, cp, c1, c2, c3, design.mid_parasitic, design.y_to_s)
+    gain_noise = bridge.noise_gain(cin, 2 * cin, cp_noise, c1, c2, c3, design.mid_parasitic, design.y_to_s)
     resistors = math.sqrt(2 * design.pseudo_per_side) * row["noise_a"] / (2 * math.pi * f * cin)
     figures["ota_noise_nv"] = ota * 1e9
     figures["noise_gain"] = gain_noise
@@ -197,6 +206,25 @@ def evaluate(design, corner, pseudo_rows=None, passive_rows=None):
     return figures
 
 
+def input_capacitance(point, cascode, device):
+    """Capacitance of one input device on S, in F, for a signal and for its own noise, and the drain's gain.
+
+    Source, bulk and Y are at AC ground. A signal on S moves the drain, which is the
+    cascode's source, against S, so Cgd counts 1 + drain gain times. The device's own
+    noise current leaves the branch current nearly still in the closed loop, so for
+    the noise the drain stays put and Cgd counts once.
+    """
+    gm_id = point["gm_id"]
+    drain_gain = gm_id / (cascode["gm_id"] * (1 + cascode["gmb_gm"] + 1 / cascode["gm_gds"]) + gm_id / point["gm_gds"])
+    area = device.width * device.length
+    finger = device.width / device.fingers
+    gate = (point["cgg_um2"] * area + point["cgsol_um"] * device.width + point["cfr_um"] * finger
+            + point["cgbov_um"] * device.length * device.fingers)
+    drain = point["cgdol_um"] * device.width + point["cfrd_um"] * finger
+    signal = gate + drain + (point["cgd_um2"] * area + drain) * drain_gain
+    return signal * 1e-15, (gate + drain) * 1e-15, drain_gain
+
+
 def _peak_gm_id(table, length):
     rows = table._rows(length, 0.0)
     return float(rows[:, 4].max())
@@ -210,7 +238,12 @@ ROWS = [
     ("gm/ID of the nmos input", "gm_id_n", "1/V", None, None, ""),
     ("gm/ID of the pmos input", "gm_id_p", "1/V", None, None, ""),
     ("Gm per side", "gm_us", "uS", None, None, "gm_n + gm_p"),
-    ("Cp, OTA input", "cp_ff", "fF", None, None, "both gates on S"),
+    ("flicker corner of the nmos input", "flicker_corner_n_khz", "kHz", None, 2.0, "sfl/sid, a fifth of f1"),
+    ("flicker corner of the pmos input", "flicker_corner_p_khz", "kHz", None, 2.0, "sfl/sid, a fifth of f1"),
+    ("gain from S to the nmos input's drain", "drain_gain_n", "", None, None, "input gm over the cascode's gm + gmb + gds"),
+    ("gain from S to the pmos input's drain", "drain_gain_p", "", None, None, "input gm over the cascode's gm + gmb + gds"),
+    ("Cp, OTA input", "cp_ff", "fF", None, None, "both gates on S, overlaps, Cgd times 1 + drain gain"),
+    ("Cp seen by the OTA's own noise", "cp_noise_ff", "fF", None, None, "Cgd once"),
     ("Cfb", "cfb_ff", "fF", None, None, "with the mid-node parasitic"),
     ("1/beta", "beta_inverse", "", 210.0, 300.0, "the plan's range"),
     ("load on each Y", "load_ff", "fF", None, None, ""),
@@ -236,7 +269,7 @@ ROWS = [
     ("pseudo-resistor noise current", "pseudo_noise_fa", "fA/rtHz", None, None, ""),
     ("DC settling time constant of S", "dc_settling_s", "s", None, None, "R0 times the S capacitance; at ss_cold R0 sits on the simulator's floor, so at least this"),
     ("OTA input noise at 10 kHz", "ota_noise_nv", "nV/rtHz", None, None, "differential"),
-    ("noise gain", "noise_gain", "", None, None, "(2 Cin + Cp + C2 leg)/Cin"),
+    ("noise gain", "noise_gain", "", None, None, "(2 Cin + Cp for noise + C2 leg)/Cin"),
     ("pseudo-resistor noise, input-referred", "pseudo_noise_nv", "nV/rtHz", None, None, "two a side"),
     ("input noise at 10 kHz", "noise_nv", "nV/rtHz", None, 60.0, "noise rows"),
     ("headroom, pmos tail", "headroom_tail_p_mv", "mV", 0.0, None, "VDS - vdsat"),
@@ -246,6 +279,14 @@ ROWS = [
     ("headroom, nmos input", "headroom_input_n_mv", "mV", 0.0, None, ""),
     ("headroom, nmos tail", "headroom_tail_n_mv", "mV", 0.0, None, ""),
 ]
+
+
+# Lines known to fail, and why; they are printed as listed misses and fail nothing
+MISSES = {
+    "flicker_corner_n_khz": "PSP puts the corner of these devices near 30 kHz at any size that keeps 1/beta <= 300; "
+                            "2 kHz at 7 uA needs about 4000 um2 of gate, about 10 pF on S (doc/sizing.rst)",
+    "flicker_corner_p_khz": "as for the nmos input",
+}
 
 
 def table(design):
@@ -264,7 +305,11 @@ def table(design):
         if limit:
             failed = [corner for corner, word in zip(CORNERS, verdicts) if word != "meets"]
             verdict = "meets" if not failed else "FAILS at " + ", ".join(failed)
-            failures += [f"{item} at {corner}" for corner in failed]
+            if failed and name in MISSES:
+                verdict += " (listed miss)"
+                note = MISSES[name]
+            else:
+                failures += [f"{item} at {corner}" for corner in failed]
         else:
             verdict = ""
         lines.append(f"| {item} | " + " | ".join(_format(value) for value in values)

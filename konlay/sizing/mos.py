@@ -16,8 +16,16 @@ VDS = 0.5                            # V, about what a cascoded input device see
 VGS = (0.1, 1.3, 0.025)              # V, start, stop, step
 SOURCE_BULK = (0.0, 0.5, 1.0, 1.5)   # V, |vsb|
 COLUMNS = ("vsb", "l_um", "vgs", "id_um", "gm_id", "gm_gds", "cgg_um2", "vth", "vdsat",
-           "sid_um", "sfl_um", "vn1k_nv", "vn10k_nv")
-UNITS = ("V", "um", "V", "A/um", "1/V", "", "fF/um2", "V", "V", "A2/Hz/um", "A2/Hz/um at 1 Hz", "nV/rtHz", "nV/rtHz")
+           "sid_um", "sfl_um", "vn1k_nv", "vn10k_nv",
+           "gmb_gm", "cgd_um2", "cgsol_um", "cgdol_um", "cfr_um", "cfrd_um", "cgbov_um")
+UNITS = ("V", "um", "V", "A/um", "1/V", "", "fF/um2", "V", "V", "A2/Hz/um", "A2/Hz/um at 1 Hz", "nV/rtHz", "nV/rtHz",
+         "", "fF/um2", "fF/um", "fF/um", "fF/um of finger", "fF/um of finger", "fF/um of length a finger")
+# The overlaps cgsol and cgdol hold the outer fringe, which the kit scales with the
+# finger width and not the total, so it is stored apart (cfr, cfrd). cgbov is the
+# gate-bulk overlap, one per finger along its length, and is left out of cgg and of
+# every operating-point output but the model's own lp_cgbov.
+OPERATING = ("ids", "gm", "gmb", "gds", "cgg", "cgd", "cgsol", "cgdol", "vth", "vdss", "sid", "sfl",
+             "lp_cfr", "lp_cfrd", "lp_cgbov")
 GENERATOR = "python3 -m konlay.sizing.mos"
 
 
@@ -34,7 +42,7 @@ def deck(model, corner, vsb=0.0):
         lines.append(f"XM{index} d{index} g 0 b {model} w={WIDTH}u l={length}u ng=1")
         lines.append(f"Vd{index} d{index} 0 {sign * VDS}")
         inner = f"@n.xm{index}.n{model}"
-        saves += [f"{inner}[{name}]" for name in ("ids", "gm", "gds", "cgg", "vth", "vdss", "sid", "sfl")]
+        saves += [f"{inner}[{name}]" for name in OPERATING]
     lines.append(".save v(g) " + " ".join(saves))
     start, stop, step = VGS
     lines.append(f".dc Vg {sign * start} {sign * stop} {sign * step}")
@@ -58,16 +66,24 @@ def _sweep(model, corner, vsb, folder):
             key = f"xm{index}.{name}"
             if key not in traces:
                 raise spice.SpiceError(f"{model} at {corner}: no trace {key} in the sweep")
-            return np.abs(traces[key])
-        current, gm, gds, cgg = trace("ids"), trace("gm"), trace("gds"), trace("cgg")
-        sid, sfl = trace("sid"), trace("sfl")
+            return np.real(traces[key])
+        # cgd keeps its sign, because in saturation it is a small negative number.
+        current, gm, gmb, gds, cgg, vth, vdsat, sid, sfl = (
+            np.abs(trace(name)) for name in ("ids", "gm", "gmb", "gds", "cgg", "vth", "vdss", "sid", "sfl"))
+        cgd = trace("cgd")
+        fringe, fringe_d, bulk = trace("lp_cfr"), trace("lp_cfrd"), trace("lp_cgbov")
+        source, drain = trace("cgsol") - fringe, trace("cgdol") - fringe_d
+        area = WIDTH * length
         for point, vgs in enumerate(np.abs(traces["g"])):
             noise = {frequency: np.sqrt(sid[point] + sfl[point] / frequency) / gm[point] * 1e9
                      for frequency in (1e3, 1e4)}
             rows.append([vsb, length, vgs, current[point] / WIDTH, gm[point] / current[point],
-                         gm[point] / gds[point], cgg[point] * 1e15 / (WIDTH * length),
-                         trace("vth")[point], trace("vdss")[point], sid[point] / WIDTH, sfl[point] / WIDTH,
-                         noise[1e3], noise[1e4]])
+                         gm[point] / gds[point], cgg[point] * 1e15 / area,
+                         vth[point], vdsat[point], sid[point] / WIDTH, sfl[point] / WIDTH,
+                         noise[1e3], noise[1e4],
+                         gmb[point] / gm[point], cgd[point] * 1e15 / area,
+                         source[point] * 1e15 / WIDTH, drain[point] * 1e15 / WIDTH,
+                         fringe[point] * 1e15 / WIDTH, fringe_d[point] * 1e15 / WIDTH, bulk[point] * 1e15 / length])
     return rows
 
 

@@ -7,22 +7,27 @@ Made by `python3 blocks/ccia/sizing.py` from the tables in konlay/sizing/tables,
 | reference current | 0.5 | 0.35 | 0.669 | uA |  |  | constant-gm, rppd |
 | OTA branch current | 7 | 4.91 | 9.37 | uA |  |  | per side |
 | AVDD current | 18.5 | 13 | 24.8 | uA | <= 30 | meets | budget at ff_hot |
-| gm/ID of the nmos input | 28.5 | 36.5 | 23.8 | 1/V |  |  |  |
-| gm/ID of the pmos input | 21.4 | 27.5 | 17.8 | 1/V |  |  |  |
-| Gm per side | 350 | 314 | 390 | uS |  |  | gm_n + gm_p |
-| Cp, OTA input | 664 | 655 | 688 | fF |  |  | both gates on S |
+| gm/ID of the nmos input | 27.4 | 35 | 22.9 | 1/V |  |  |  |
+| gm/ID of the pmos input | 20 | 25.8 | 16.6 | 1/V |  |  |  |
+| Gm per side | 332 | 298 | 370 | uS |  |  | gm_n + gm_p |
+| flicker corner of the nmos input | 43.7 | 43.3 | 42.5 | kHz | <= 2 | FAILS at tt, ss_cold, ff_hot (listed miss) | PSP puts the corner of these devices near 30 kHz at any size that keeps 1/beta <= 300; 2 kHz at 7 uA needs about 4000 um2 of gate, about 10 pF on S (doc/sizing.rst) |
+| flicker corner of the pmos input | 41.8 | 39.1 | 44.3 | kHz | <= 2 | FAILS at tt, ss_cold, ff_hot (listed miss) | as for the nmos input |
+| gain from S to the nmos input's drain | 1.49 | 1.53 | 1.49 |  |  |  | input gm over the cascode's gm + gmb + gds |
+| gain from S to the pmos input's drain | 0.96 | 0.951 | 0.974 |  |  |  | input gm over the cascode's gm + gmb + gds |
+| Cp, OTA input | 762 | 749 | 788 | fF |  |  | both gates on S, overlaps, Cgd times 1 + drain gain |
+| Cp seen by the OTA's own noise | 667 | 655 | 689 | fF |  |  | Cgd once |
 | Cfb | 9.98 | 11 | 8.99 | fF |  |  | with the mid-node parasitic |
-| 1/beta | 271 | 264 | 280 |  | 210 to 300 | meets | the plan's range |
+| 1/beta | 280 | 273 | 291 |  | 210 to 300 | meets | the plan's range |
 | load on each Y | 540 | 549 | 531 | fF |  |  |  |
-| GBW | 103 | 91 | 117 | MHz |  |  |  |
-| closed-loop tau | 418 | 462 | 381 | ns |  |  |  |
+| GBW | 97.8 | 86.4 | 111 | MHz |  |  |  |
+| closed-loop tau | 456 | 503 | 417 | ns |  |  |  |
 | slew time of 2x the swing | 30.9 | 44.8 | 22.7 | ns | <= 1562.5 | meets | inside the hold window |
-| DC gain | 100 | 100 | 99.6 | dB |  |  | cascoded |
-| loop gain magnitude at 20 kHz | 19 | 17.2 | 20.8 |  |  |  |  |
-| loop gain magnitude at 60 kHz | 6.35 | 5.74 | 6.96 |  |  |  |  |
-| gain error of the 20 kHz fundamental from loop gain | -0.0346 | -0.0362 | -0.0352 | dB | -0.3 to 0.3 | meets |  |
-| settling loss, channel 1 | 0.0398 | 0.063 | 0.0253 | % |  |  | after the hold |
-| settling loss, channel 2 | 0.0796 | 0.126 | 0.0505 | % |  |  | after the hold |
+| DC gain | 99.9 | 100 | 99.2 | dB |  |  | cascoded |
+| loop gain magnitude at 20 kHz | 17.4 | 15.8 | 19.1 |  |  |  |  |
+| loop gain magnitude at 60 kHz | 5.82 | 5.28 | 6.36 |  |  |  |  |
+| gain error of the 20 kHz fundamental from loop gain | -0.0388 | -0.0407 | -0.0394 | dB | -0.3 to 0.3 | meets |  |
+| settling loss, channel 1 | 0.0591 | 0.0898 | 0.0393 | % |  |  | after the hold |
+| settling loss, channel 2 | 0.118 | 0.18 | 0.0786 | % |  |  | after the hold |
 | pseudo-resistor loss, channel 1 | 2e-07 | 4.33e-11 | 0.00355 | % |  |  |  |
 | pseudo-resistor loss, channel 2 | 4.99e-08 | 1.08e-11 | 0.000887 | % |  |  |  |
 | gain, channel 1 | 39.8 | 39.8 | 39.8 | dB | 39.5 to 40.5 | meets | gain_ch1 row |
@@ -30,18 +35,18 @@ Made by `python3 blocks/ccia/sizing.py` from the tables in konlay/sizing/tables,
 | gain, channel 2, no Y to S coupling | 40 | 40 | 40 | dB | <= 40.33 | meets | the highest it can be |
 | mid-node parasitic effect | 0.0174 | 0.0158 | 0.0192 | dB |  |  |  |
 | Y to S coupling effect | -0.172 | -0.157 | -0.191 | dB |  |  | 0.2 fF budget |
-| systematic (G1 - G2)/G1 | 0.0398 | 0.063 | 0.0226 | % | -0.3 to 0.3 | meets |  |
+| systematic (G1 - G2)/G1 | 0.0592 | 0.0899 | 0.0367 | % | -0.3 to 0.3 | meets |  |
 | random 3 sigma of (G1 - G2)/G1 | 0.116 | 0.116 | 0.116 | % | <= 0.3 | meets | cap_cmim, 20 units a channel |
 | pseudo-resistor | 3.17e+04 | 1.97e+06 | 264 | GOhm | >= 32 | meets | budget at ff_hot |
 | pseudo-resistor noise current | 0.0226 | 0.00125 | 0.272 | fA/rtHz |  |  |  |
-| DC settling time constant of S | 87.7 | 5823 | 0.681 | s |  |  | R0 times the S capacitance; at ss_cold R0 sits on the simulator's floor, so at least this |
-| OTA input noise at 10 kHz | 17 | 15.7 | 17.9 | nV/rtHz |  |  | differential |
-| noise gain | 2.75 | 2.69 | 2.85 |  |  |  | (2 Cin + Cp + C2 leg)/Cin |
+| DC settling time constant of S | 90.8 | 6008 | 0.707 | s |  |  | R0 times the S capacitance; at ss_cold R0 sits on the simulator's floor, so at least this |
+| OTA input noise at 10 kHz | 19.6 | 18.1 | 20.2 | nV/rtHz |  |  | differential |
+| noise gain | 2.76 | 2.69 | 2.85 |  |  |  | (2 Cin + Cp for noise + C2 leg)/Cin |
 | pseudo-resistor noise, input-referred | 0.721 | 0.0363 | 9.6 | nV/rtHz |  |  | two a side |
-| input noise at 10 kHz | 46.8 | 42.2 | 51.8 | nV/rtHz | <= 60 | meets | noise rows |
-| headroom, pmos tail | 535 | 459 | 609 | mV | >= 0 | meets | VDS - vdsat |
+| input noise at 10 kHz | 54.2 | 48.7 | 58.6 | nV/rtHz | <= 60 | meets | noise rows |
+| headroom, pmos tail | 523 | 450 | 595 | mV | >= 0 | meets | VDS - vdsat |
 | headroom, pmos input | 100 | 100 | 100 | mV | >= 0 | meets |  |
-| headroom, pmos cascode | 390 | 529 | 259 | mV | >= 0 | meets | Y at 1.65 V + swing |
-| headroom, nmos cascode | 229 | 358 | 104 | mV | >= 0 | meets | Y at 1.65 V - swing |
+| headroom, pmos cascode | 398 | 535 | 269 | mV | >= 0 | meets | Y at 1.65 V + swing |
+| headroom, nmos cascode | 238 | 365 | 116 | mV | >= 0 | meets | Y at 1.65 V - swing |
 | headroom, nmos input | 100 | 100 | 100 | mV | >= 0 | meets |  |
-| headroom, nmos tail | 661 | 587 | 733 | mV | >= 0 | meets |  |
+| headroom, nmos tail | 650 | 579 | 720 | mV | >= 0 | meets |  |
