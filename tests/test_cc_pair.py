@@ -88,7 +88,7 @@ def test_layout_follows_the_schematic(tmp_path):
     spec.loader.exec_module(module)
     text = (ROOT / "blocks/ota_input_stage/ota_input_stage.spice").read_text()
     changed = tmp_path / "ota_input_stage.spice"
-    changed.write_text(text.replace("w=256u l=1u ng=32", "w=64u l=2u ng=8"))
+    changed.write_text(text.replace("w=176u l=1u ng=32", "w=64u l=2u ng=8"))
     layout, top = module.build(changed)
     lengths = set()
     for cell in layout.each_cell():

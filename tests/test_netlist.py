@@ -12,7 +12,7 @@ def test_ota_input_stage():
     circuit = netlist.read(ROOT / "blocks/ota_input_stage/ota_input_stage.spice", "ota_input_stage")
     assert circuit.ports[:2] == ["VINP_N", "VINN_N"] and circuit.ports[-1] == "VSS"
     assert [item.name for item in circuit.instances] == ["XMN1", "XMN2", "XMP1", "XMP2"]
-    assert circuit.instance("xmp1").params == {"w": "200u", "l": "1u", "ng": "32"}
+    assert circuit.instance("xmp1").params == {"w": "144u", "l": "1u", "ng": "16"}
     assert circuit.instance("XMN1").nodes == ["DN_N", "VINP_N", "TAILN", "VSS"]
 
 
