@@ -250,6 +250,10 @@ def test_tau_against_beta_and_gbw(tt_figures):
     assert tt_figures["tau_ns"] * 1e-9 == pytest.approx(expected, rel=0.05)
 
 
+def test_cp_with_overlaps_against_an_ac_run(tt_figures):
+    assert tt_figures["cp_ff"] == pytest.approx(tt_figures["cp_ac_ff"], rel=0.05)
+
+
 def test_reference_against_the_bias_equation(tmp_path):
     deck = run.deck("op", "tt").replace(".save v(yp)", ".save v(xota.rb) @n.xota.xmb3.nsg13_hv_pmos[ids] v(yp)")
     traces = spice.run(deck, tmp_path / "bias", "bias")

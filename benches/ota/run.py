@@ -12,7 +12,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 
-from konlay.sizing import bridge, budgets, passives, spice  # noqa: E402
+from konlay.sizing import bridge, budgets, cp as capacitance, passives, spice  # noqa: E402
 import measure  # noqa: E402
 
 NETLIST = ROOT / "blocks" / "ota" / "ota.spice"
@@ -61,7 +61,7 @@ def deck(name, corner, netlist=NETLIST, half=STEP / 2, shift=0.0):
                                             saves=" ".join(saves), half=f"{half:g}")
 
 
-BENCHES = ("op", "swing_high", "swing_low", "loop", "loop_high", "loop_low", "step", "full_step",
+BENCHES = ("op", "cp", "swing_high", "swing_low", "loop", "loop_high", "loop_low", "step", "full_step",
            "offset", "noise", "otanoise", "cmfb", "startup")
 OFFSET = 20e-3        # V of electrode offset on channel 1, which the input chopper turns into a step
 TIMES = {}
@@ -128,6 +128,8 @@ def characterise(corner, work, netlist=NETLIST):
     figures["branch_ua"] = abs(devices["xmp1"]["ids"]) * 1e6
     figures["gm_us"] = gm * 1e6
     figures["cp_ff"] = cp * 1e15
+    sides = capacitance.capacitance(simulate("cp", corner, work, netlist))
+    figures["cp_ac_ff"] = (sides["sp"] + sides["sn"]) / 2 * 1e15
     unit = DESIGN.unit * cmim_scale(corner)
     cin, c1, c2, c3 = (count * unit for count in (DESIGN.cin_units, DESIGN.c1_units, DESIGN.c2_units, DESIGN.c3_units))
     beta = bridge.beta(2 * cin, cp, c1, c2, c3)
@@ -220,6 +222,7 @@ ROWS = [
     ("branch current", "branch_ua", "branch_ua", "uA", None, None),
     ("Gm per side", "gm_us", "gm_us", "uS", None, None),
     ("Cp, OTA input, with overlaps and the Miller factor of Cgd", "cp_ff", "cp_ff", "fF", None, None),
+    ("Cp from an .ac run, S driven, Y at AC ground", "cp_ac_ff", "cp_ff", "fF", None, None),
     ("1/beta", "beta_inverse", "beta_inverse", "", None, 300.0),
     ("DC gain", "a0_db", "a0_db", "dB", None, None),
     ("DC gain with Y held at the swing", "swing_a0_db", None, "dB", None, None),
