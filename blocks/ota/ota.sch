@@ -11,22 +11,22 @@ C {opin.sym} -200 120 0 0 {name=p4 lab=OUTN}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=AVDD}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=VSS}
 T {CORE} 0 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=1u w=200u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=1u w=144u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=XP1}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=TAILP}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 170 0 0 0 {name=MP2 l=1u w=200u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 170 0 0 0 {name=MP2 l=1u w=144u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 190 30 0 0 {name=l5 sig_type=std_logic lab=XP2}
 C {lab_pin.sym} 150 0 0 1 {name=l6 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 190 -30 0 0 {name=l7 sig_type=std_logic lab=TAILP}
 C {lab_pin.sym} 190 0 0 0 {name=l8 sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 0 0 0 {name=MN1 l=1u w=256u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 0 0 0 {name=MN1 l=1u w=176u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l9 sig_type=std_logic lab=XN1}
 C {lab_pin.sym} 320 0 0 1 {name=l10 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 360 30 0 0 {name=l11 sig_type=std_logic lab=TAILN}
 C {lab_pin.sym} 360 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=MN2 l=1u w=256u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=MN2 l=1u w=176u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 0 {name=l13 sig_type=std_logic lab=XN2}
 C {lab_pin.sym} -20 140 0 1 {name=l14 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 20 170 0 0 {name=l15 sig_type=std_logic lab=TAILN}
@@ -56,16 +56,16 @@ C {lab_pin.sym} 360 310 0 0 {name=l33 sig_type=std_logic lab=TAILP}
 C {lab_pin.sym} 320 280 0 1 {name=l34 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 360 250 0 0 {name=l35 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 360 280 0 0 {name=l36 sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 420 0 0 {name=MNT l=4u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 390 0 0 {name=l37 sig_type=std_logic lab=TAILN}
-C {lab_pin.sym} -20 420 0 1 {name=l38 sig_type=std_logic lab=VBN2}
-C {lab_pin.sym} 20 450 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 420 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 170 420 0 0 {name=MNT2 l=2u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 190 390 0 0 {name=l41 sig_type=std_logic lab=TAILN}
-C {lab_pin.sym} 150 420 0 1 {name=l42 sig_type=std_logic lab=VCMFB}
-C {lab_pin.sym} 190 450 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 190 420 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 420 0 0 {name=MNT l=4u w=14u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 390 0 0 {name=l155 sig_type=std_logic lab=TAILN}
+C {lab_pin.sym} -20 420 0 1 {name=l156 sig_type=std_logic lab=VBN2}
+C {lab_pin.sym} 20 450 0 0 {name=l157 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 420 0 0 {name=l158 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 170 420 0 0 {name=MNT2 l=4u w=10u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 190 390 0 0 {name=l159 sig_type=std_logic lab=TAILN}
+C {lab_pin.sym} 150 420 0 1 {name=l160 sig_type=std_logic lab=VCMFB}
+C {lab_pin.sym} 190 450 0 0 {name=l161 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 190 420 0 0 {name=l162 sig_type=std_logic lab=VSS}
 T {CASCODE BIAS FROM THE TAILS} 520 -120 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MPD l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l45 sig_type=std_logic lab=TAILP}
@@ -88,56 +88,54 @@ C {lab_pin.sym} 500 140 0 1 {name=l58 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 540 110 0 0 {name=l59 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 540 140 0 0 {name=l60 sig_type=std_logic lab=AVDD}
 T {CMFB} 1040 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MC1 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l61 sig_type=std_logic lab=CA}
-C {lab_pin.sym} 1020 0 0 1 {name=l62 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1060 30 0 0 {name=l63 sig_type=std_logic lab=CT1}
-C {lab_pin.sym} 1060 0 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1210 0 0 0 {name=MC2 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1230 -30 0 0 {name=l65 sig_type=std_logic lab=CB}
-C {lab_pin.sym} 1190 0 0 1 {name=l66 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1230 30 0 0 {name=l67 sig_type=std_logic lab=CT1}
-C {lab_pin.sym} 1230 0 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 0 0 0 {name=MC3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l69 sig_type=std_logic lab=CA}
-C {lab_pin.sym} 1360 0 0 1 {name=l70 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1400 30 0 0 {name=l71 sig_type=std_logic lab=CT2}
-C {lab_pin.sym} 1400 0 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 140 0 0 {name=MC4 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 110 0 0 {name=l73 sig_type=std_logic lab=CB}
-C {lab_pin.sym} 1020 140 0 1 {name=l74 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1060 170 0 0 {name=l75 sig_type=std_logic lab=CT2}
-C {lab_pin.sym} 1060 140 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1210 140 0 0 {name=MCT1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1230 110 0 0 {name=l77 sig_type=std_logic lab=CT1}
-C {lab_pin.sym} 1190 140 0 1 {name=l78 sig_type=std_logic lab=VBN2}
-C {lab_pin.sym} 1230 170 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1230 140 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 140 0 0 {name=MCT2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1400 110 0 0 {name=l81 sig_type=std_logic lab=CT2}
-C {lab_pin.sym} 1360 140 0 1 {name=l82 sig_type=std_logic lab=VBN2}
-C {lab_pin.sym} 1400 170 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 140 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 280 0 0 {name=MCL1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 310 0 0 {name=l85 sig_type=std_logic lab=CA}
-C {lab_pin.sym} 1020 280 0 1 {name=l86 sig_type=std_logic lab=CA}
-C {lab_pin.sym} 1060 250 0 0 {name=l87 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 1060 280 0 0 {name=l88 sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1210 280 0 0 {name=MCL2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 310 0 0 {name=l89 sig_type=std_logic lab=CB}
-C {lab_pin.sym} 1190 280 0 1 {name=l90 sig_type=std_logic lab=CB}
-C {lab_pin.sym} 1230 250 0 0 {name=l91 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 1230 280 0 0 {name=l92 sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 280 0 0 {name=MCM l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1400 310 0 0 {name=l93 sig_type=std_logic lab=VCMFB}
-C {lab_pin.sym} 1360 280 0 1 {name=l94 sig_type=std_logic lab=CA}
-C {lab_pin.sym} 1400 250 0 0 {name=l95 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 1400 280 0 0 {name=l96 sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 420 0 0 {name=MCD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 390 0 0 {name=l97 sig_type=std_logic lab=VCMFB}
-C {lab_pin.sym} 1020 420 0 1 {name=l98 sig_type=std_logic lab=VCMFB}
-C {lab_pin.sym} 1060 450 0 0 {name=l99 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 420 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {Each sense pair sits in its own well, tied to its sources, so that the tails stay out of triode with Y at the top of its swing.} 1040 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 0 0 0 {name=MC1 l=4u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 30 0 0 {name=l163 sig_type=std_logic lab=CA}
+C {lab_pin.sym} 1020 0 0 1 {name=l164 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1060 -30 0 0 {name=l165 sig_type=std_logic lab=CT1}
+C {lab_pin.sym} 1060 0 0 0 {name=l166 sig_type=std_logic lab=CT1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1210 0 0 0 {name=MC2 l=4u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1230 30 0 0 {name=l167 sig_type=std_logic lab=VCMFB}
+C {lab_pin.sym} 1190 0 0 1 {name=l168 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1230 -30 0 0 {name=l169 sig_type=std_logic lab=CT1}
+C {lab_pin.sym} 1230 0 0 0 {name=l170 sig_type=std_logic lab=CT1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 0 0 0 {name=MC3 l=4u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1400 30 0 0 {name=l171 sig_type=std_logic lab=CA}
+C {lab_pin.sym} 1360 0 0 1 {name=l172 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1400 -30 0 0 {name=l173 sig_type=std_logic lab=CT2}
+C {lab_pin.sym} 1400 0 0 0 {name=l174 sig_type=std_logic lab=CT2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 140 0 0 {name=MC4 l=4u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 170 0 0 {name=l175 sig_type=std_logic lab=VCMFB}
+C {lab_pin.sym} 1020 140 0 1 {name=l176 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1060 110 0 0 {name=l177 sig_type=std_logic lab=CT2}
+C {lab_pin.sym} 1060 140 0 0 {name=l178 sig_type=std_logic lab=CT2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1210 140 0 0 {name=MCT1 l=4u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1230 170 0 0 {name=l179 sig_type=std_logic lab=CT1}
+C {lab_pin.sym} 1190 140 0 1 {name=l180 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1230 110 0 0 {name=l181 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1230 140 0 0 {name=l182 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 140 0 0 {name=MCT2 l=4u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1400 170 0 0 {name=l183 sig_type=std_logic lab=CT2}
+C {lab_pin.sym} 1360 140 0 1 {name=l184 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1400 110 0 0 {name=l185 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1400 140 0 0 {name=l186 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 280 0 0 {name=MCL1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 250 0 0 {name=l187 sig_type=std_logic lab=CA}
+C {lab_pin.sym} 1020 280 0 1 {name=l188 sig_type=std_logic lab=CA}
+C {lab_pin.sym} 1060 310 0 0 {name=l189 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 280 0 0 {name=l190 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1210 280 0 0 {name=MCL2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1230 250 0 0 {name=l191 sig_type=std_logic lab=VCMFB}
+C {lab_pin.sym} 1190 280 0 1 {name=l192 sig_type=std_logic lab=VCMFB}
+C {lab_pin.sym} 1230 310 0 0 {name=l193 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1230 280 0 0 {name=l194 sig_type=std_logic lab=VSS}
+T {CF1 and CF2 carry the output common mode past the sense pairs into VCMFB. Their zero sits near the VCMFB pole and gives the CM loop its phase margin.} 1040 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1380 280 0 0 {name=CF1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1380 250 0 0 {name=l195 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1380 310 0 0 {name=l196 sig_type=std_logic lab=VCMFB}
+C {sg13g2_pr/cap_cmim.sym} 1460 280 0 0 {name=CF2 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {lab_pin.sym} 1460 250 0 0 {name=l197 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1460 310 0 0 {name=l198 sig_type=std_logic lab=VCMFB}
 T {BIAS} 1560 -120 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MB1 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l101 sig_type=std_logic lab=VBN}
@@ -209,3 +207,7 @@ C {lab_pin.sym} 2620 170 0 0 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2580 140 0 1 {name=l152 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 110 0 0 {name=l153 sig_type=std_logic lab=NV3}
 C {lab_pin.sym} 2620 140 0 0 {name=l154 sig_type=std_logic lab=NV3}
+T {CV goes to VSS only. A second cap to AVDD would close a capacitor loop across the supply, and the AVDD current of a transient then rings from step to step.} 2600 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2770 140 0 0 {name=CV model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 2770 110 0 0 {name=l199 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2770 170 0 0 {name=l200 sig_type=std_logic lab=VSS}

@@ -4,55 +4,68 @@ Made by `python3 benches/ota/run.py` on blocks/ota/ota.spice, which xschem write
 
 | item | tt | ss_cold | ff_hot | sizing tt | sizing ss_cold | sizing ff_hot | largest difference | unit | limit | verdict | reason |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| AVDD current | 18.7 | 13.9 | 24.4 | 18.5 | 13 | 24.8 | 7 % | uA | <= 30 | meets |  |
-| branch current | 7.17 | 5.28 | 9.35 | 7 | 4.91 | 9.37 | 8 % | uA |  |  |  |
-| Gm per side | 356 | 332 | 389 | 350 | 314 | 390 | 6 % | uS |  |  |  |
-| Cp, OTA input | 668 | 667 | 688 | 664 | 655 | 688 | 2 % | fF |  |  |  |
-| 1/beta | 276 | 276 | 278 | 271 | 264 | 280 | 4 % |  | <= 300 | meets |  |
-| DC gain | 99.4 | 99.6 | 97.8 | 100 | 100 | 99.6 | 2 % | dB |  |  |  |
-| gain at 10 kHz | 79.3 | 78.7 | 80 |  |  |  |  | dB |  |  |  |
-| phase at 10 kHz | -84.4 | -84.9 | -82.6 |  |  |  |  | deg |  |  |  |
-| gain at 20 kHz | 73.3 | 72.7 | 74 |  |  |  |  | dB |  |  |  |
-| phase at 20 kHz | -87.3 | -87.5 | -86.4 |  |  |  |  | deg |  |  |  |
-| gain at 60 kHz | 63.8 | 63.2 | 64.5 |  |  |  |  | dB |  |  |  |
-| phase at 60 kHz | -89.3 | -89.5 | -89 |  |  |  |  | deg |  |  |  |
-| GBW from the gain at 20 kHz | 92.4 | 86.3 | 101 | 103 | 91 | 117 | 14 % | MHz |  |  |  |
-| unity-gain frequency | 52.9 | 48.4 | 58.7 | 103 | 91 | 117 | 50 % | MHz |  |  | the nmos cascode's 1024 um2 of gate puts a pole near 10 MHz on its source, so above it only the pmos half of Gm drives Y; the loop crosses over near 0.33 MHz, far below that pole |
-| loop crossover in the CCIA's beta | 335 | 313 | 363 |  |  |  |  | kHz |  |  |  |
-| phase margin | 88.5 | 88.5 | 88.5 |  |  |  |  | deg | >= 60 | meets |  |
-| loop gain magnitude at 20 kHz | 16.7 | 15.6 | 18.1 | 19 | 17.2 | 20.8 | 13 % |  |  |  |  |
-| loop gain magnitude at 60 kHz | 5.59 | 5.22 | 6.06 | 6.35 | 5.74 | 6.96 | 13 % |  |  |  |  |
-| gain error of the 20 kHz fundamental | -0.0401 | -0.0417 | -0.0433 | -0.0346 | -0.0362 | -0.0352 | 23 % | dB | -0.3 to 0.3 | meets | both are a few hundredths of a dB, and the loop gain at 20 kHz is 13 % below the sizing's |
-| closed-loop tau | 514 | 550 | 473 | 418 | 462 | 381 | 24 % | ns |  |  | the loop crosses over about 12 % below the sizing's beta times GBW, and the second pole at the nmos cascode's source slows the step by another 8 % |
-| systematic (G1 - G2)/G1 from tau | 0.0985 | 0.128 | 0.0696 | 0.0398 | 0.063 | 0.0226 | 208 % | % | -0.3 to 0.3 | meets | exponential in tau/T_hold, so a 20 % slower tau more than doubles it; still well inside 0.3 % |
-| closed-loop gain, channel 1 | 39.9 | 39.9 | 39.8 |  |  |  |  | dB | 39.5 to 40.33 | meets |  |
-| Y step for a 20 mV electrode offset on channel 1 (ideal 4 V) | 0.831 | 0.918 | 0.743 |  |  |  |  | V | >= 3.96 | FAILS at tt, ss_cold, ff_hot (listed miss) | case C1 of doc/design_review.rst: the chopped offset swings Y by twice the gain times the offset, and the OTA has 0.2 V of swing a side; it needs the DC servo loop of doc/ccia.rst, which is not built yet |
-| OTA input noise at 1 kHz | 38 | 34.5 | 40.1 |  |  |  |  | nV/rtHz |  |  |  |
-| OTA input noise at 10 kHz | 14 | 12.7 | 14.7 | 17 | 15.7 | 17.9 | 19 % | nV/rtHz |  |  |  |
-| channel 1 input noise at 1 kHz | 112 | 102 | 120 |  |  |  |  | nV/rtHz |  |  |  |
-| channel 1 input noise at 10 kHz | 41.2 | 37.4 | 43.7 | 46.8 | 42.2 | 50.9 | 14 % | nV/rtHz | <= 60 | meets |  |
-| output common mode | 1.62 | 1.63 | 1.6 |  |  |  |  | V | 1.55 to 1.75 | meets |  |
-| common-mode push, 1 uA a side | 134 | 395 | 119 |  |  |  |  | mV |  |  |  |
-| common-mode overshoot | 15.5 | 7.97 | 16.9 |  |  |  |  | % | <= 25 | meets |  |
-| common-mode settling tau | 21.5 | 60.3 | 18.3 |  |  |  |  | ns |  |  |  |
-| headroom, pmos tail | 560 | 504 | 615 | 535 | 459 | 609 | 10 % | mV | >= 0 | meets |  |
-| headroom, pmos input | 129 | 97.5 | 166 | 100 | 100 | 100 | 66 % | mV | >= 0 | meets | the sizing assumed the cascode bias holds each input 0.1 V over vdsat; the pmos diode that sets VCP gives more |
-| headroom, pmos cascode at Y + 0.2 V | 370 | 538 | 206 | 390 | 529 | 259 | 20 % | mV | >= 0 | meets | takes what the pmos input leaves |
-| headroom, nmos cascode at Y - 0.2 V | 245 | 409 | 84.7 | 229 | 358 | 104 | 19 % | mV | >= 0 | meets |  |
-| headroom, nmos input | 80.7 | 49.1 | 113 | 100 | 100 | 100 | 51 % | mV | >= 0 | meets | as for the pmos input; the nmos diode gives less at ss_cold and more at ff_hot |
-| headroom, nmos tail | 634 | 605 | 660 | 661 | 587 | 733 | 10 % | mV | >= 0 | meets |  |
-| start-up time to 90 % of the current | 9.09 | 9.3 | 9.28 |  |  |  |  | us |  |  |  |
-| current after start-up against the operating point | -0.113 | 1.06 | -0.00117 |  |  |  |  | % | -2 to 2 | meets |  |
+| AVDD current | 18.5 | 13.6 | 24.1 | 18.5 | 13 | 24.8 | 5 % | uA | <= 30 | meets |  |
+| branch current | 7.16 | 5.28 | 9.35 | 7 | 4.91 | 9.37 | 8 % | uA |  |  |  |
+| Gm per side | 337 | 315 | 369 | 332 | 298 | 370 | 6 % | uS |  |  |  |
+| Cp, OTA input, with overlaps and the Miller factor of Cgd | 759 | 753 | 783 | 762 | 749 | 788 | 1 % | fF |  |  |  |
+| Cp from an .ac run, S driven, Y at AC ground | 767 | 760 | 790 | 762 | 749 | 788 | 1 % | fF |  |  |  |
+| 1/beta | 285 | 278 | 296 | 280 | 273 | 291 | 2 % |  | <= 300 | meets |  |
+| DC gain | 98.7 | 98.7 | 97.3 | 99.9 | 100 | 99.2 | 2 % | dB |  |  |  |
+| DC gain with Y held at the swing | 97.9 | 98.2 | 94.5 |  |  |  |  | dB |  |  |  |
+| gain at 10 kHz | 78.5 | 77.7 | 79.3 |  |  |  |  | dB |  |  |  |
+| phase at 10 kHz | -84.5 | -84.9 | -82.8 |  |  |  |  | deg |  |  |  |
+| gain at 20 kHz | 72.5 | 71.7 | 73.4 |  |  |  |  | dB |  |  |  |
+| gain at 20 kHz with Y held at the swing | 72.5 | 71.7 | 73.3 |  |  |  |  | dB |  |  |  |
+| phase at 20 kHz | -87.3 | -87.5 | -86.5 |  |  |  |  | deg |  |  |  |
+| gain at 60 kHz | 62.9 | 62.2 | 63.8 |  |  |  |  | dB |  |  |  |
+| phase at 60 kHz | -89.4 | -89.5 | -89.1 |  |  |  |  | deg |  |  |  |
+| GBW from the gain at 20 kHz | 84 | 76.9 | 93.2 | 97.8 | 86.4 | 111 | 16 % | MHz |  |  |  |
+| unity-gain frequency | 48.8 | 43.9 | 54.9 | 97.8 | 86.4 | 111 | 51 % | MHz |  |  | the nmos cascode's 1024 um2 of gate puts a pole near 10 MHz on its source, so above it only the pmos half of Gm drives Y; the loop crosses over near 0.33 MHz, far below that pole |
+| loop crossover in the CCIA's beta | 295 | 277 | 316 |  |  |  |  | kHz |  |  |  |
+| phase margin | 88.8 | 88.7 | 88.8 |  |  |  |  | deg | >= 60 | meets |  |
+| loop gain magnitude at 20 kHz | 14.7 | 13.9 | 15.7 | 17.4 | 15.8 | 19.1 | 17 % |  |  |  |  |
+| loop gain magnitude at 60 kHz | 4.92 | 4.62 | 5.26 | 5.82 | 5.28 | 6.36 | 17 % |  |  |  |  |
+| gain error of the 20 kHz fundamental | -0.0475 | -0.0493 | -0.0513 | -0.0388 | -0.0407 | -0.0394 | 30 % | dB | -0.3 to 0.3 | meets | both are a few hundredths of a dB; the loop gain at 20 kHz falls short of the sizing's with the GBW measured from it |
+| closed-loop tau | 519 | 553 | 483 | 456 | 503 | 417 | 16 % | ns |  |  |  |
+| systematic (G1 - G2)/G1 from tau | 0.102 | 0.131 | 0.0761 | 0.0592 | 0.0899 | 0.0367 | 108 % | % | -0.3 to 0.3 | meets | exponential in tau/T_hold, so a 20 % slower tau more than doubles it; still well inside 0.3 % |
+| closed-loop gain, channel 1, 2 mV step | 39.9 | 39.9 | 39.9 |  |  |  |  | dB | 39.5 to 40.33 | meets |  |
+| closed-loop gain, channel 1, 8 mV step across the swing | 39.9 | 39.9 | 39.8 |  |  |  |  | dB | 39.5 to 40.33 | meets |  |
+| full-step gain against the small step | -0.00213 | -0.00108 | -0.00903 |  |  |  |  | dB | -0.03 to 0.03 | meets |  |
+| Y step for a 20 mV electrode offset on channel 1 (ideal 4 V) | 1.56 | 1.69 | 1.24 |  |  |  |  | V | >= 3.96 | FAILS at tt, ss_cold, ff_hot (listed miss) | case C1 of doc/design_review.rst: the chopped offset swings Y by twice the gain times the offset, and the OTA has 0.2 V of swing a side; it needs the DC servo loop of doc/ccia.rst, which is not built yet |
+| OTA input noise at 1 kHz | 45.7 | 41.5 | 48.4 |  |  |  |  | nV/rtHz |  |  |  |
+| OTA input noise at 10 kHz | 16.1 | 14.7 | 17 | 19.6 | 18.1 | 20.2 | 19 % | nV/rtHz |  |  |  |
+| channel 1 input noise at 1 kHz | 126 | 111 | 138 |  |  |  |  | nV/rtHz |  |  |  |
+| channel 1 input noise at 10 kHz | 44.1 | 39.2 | 48.1 | 54.2 | 48.7 | 57.8 | 20 % | nV/rtHz | <= 60 | meets |  |
+| output common mode, quiet | 1.65 | 1.65 | 1.65 |  |  |  |  | V | 1.55 to 1.75 | meets |  |
+| quiet output common mode against VCM | 0.556 | 3.86 | -2.89 |  |  |  |  | mV | -20 to 20 | meets |  |
+| output common mode with Y held at the swing | 1.65 | 1.66 | 1.65 |  |  |  |  | V | 1.55 to 1.75 | meets |  |
+| common-mode push, 0.1 uA a side | 10.6 | 11 | 10.2 |  |  |  |  | mV |  |  |  |
+| common-mode overshoot | 10.8 | 10.6 | 13.1 |  |  |  |  | % | <= 25 | meets |  |
+| common-mode settling tau | 19 | 20.2 | 16.6 |  |  |  |  | ns |  |  |  |
+| headroom at the swing, pmos tail | 525 | 479 | 568 | 523 | 450 | 595 | 7 % | mV | >= 0 | meets |  |
+| headroom at the swing, pmos input | 125 | 94.6 | 161 | 100 | 100 | 100 | 61 % | mV | >= 0 | meets | the sizing assumed the cascode bias holds each input 0.1 V over vdsat; the pmos diode that sets VCP gives more |
+| headroom at the swing, pmos cascode | 374 | 541 | 209 | 398 | 535 | 269 | 22 % | mV | >= 0 | meets | takes what the pmos input leaves |
+| headroom at the swing, nmos cascode | 262 | 422 | 106 | 238 | 365 | 116 | 16 % | mV | >= 0 | meets |  |
+| headroom at the swing, nmos input | 78.8 | 47.5 | 111 | 100 | 100 | 100 | 53 % | mV | >= 0 | meets | as for the pmos input; the nmos diode gives less at ss_cold and more at ff_hot |
+| headroom at the swing, nmos tail | 653 | 619 | 685 | 650 | 579 | 720 | 7 % | mV | >= 0 | meets |  |
+| start-up time to 90 % of the current | 4.85 | 5.5 | 7.03 |  |  |  |  | us |  |  |  |
+| current after start-up against the operating point | 0.000176 | 0.00134 | -0.000823 |  |  |  |  | % | -2 to 2 | meets |  |
 
 Run time of each bench, in seconds, on one thread:
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| op | 0.3 | 0.3 | 0.2 |
-| loop | 0.2 | 0.3 | 0.2 |
-| step | 8.0 | 7.5 | 8.4 |
-| offset | 8.5 | 7.2 | 8.1 |
-| noise | 0.2 | 0.2 | 0.1 |
-| otanoise | 0.2 | 0.3 | 0.2 |
-| cmfb | 9.4 | 7.5 | 8.2 |
-| startup | 1.6 | 1.5 | 1.5 |
+| op | 0.2 | 0.3 | 0.3 |
+| cp | 0.2 | 0.2 | 0.2 |
+| swing_high | 0.4 | 0.4 | 0.3 |
+| swing_low | 0.4 | 0.5 | 0.4 |
+| loop | 0.2 | 0.2 | 0.2 |
+| loop_high | 0.2 | 0.2 | 0.2 |
+| loop_low | 0.2 | 0.2 | 0.2 |
+| step | 8.4 | 4.7 | 6.8 |
+| full_step | 7.0 | 4.8 | 5.6 |
+| offset | 8.5 | 4.3 | 4.9 |
+| noise | 0.3 | 0.5 | 0.2 |
+| otanoise | 0.2 | 0.2 | 0.2 |
+| cmfb | 11.8 | 5.8 | 5.0 |
+| startup | 1.5 | 2.1 | 1.9 |
