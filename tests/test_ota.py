@@ -147,6 +147,13 @@ def test_least_headroom_over_both_swings_in_both_orders():
         assert least["tail_p"] == pytest.approx(0.3)
 
 
+def test_operating_point_off_the_held_swing_is_refused():
+    run.check_held(1.85, 1.45, 0.2)
+    run.check_held(1.4505, 1.85, -0.2)
+    with pytest.raises(measure.MeasureError, match="Y sits 380.0 mV apart, not the 400 mV"):
+        run.check_held(1.84, 1.46, 0.2)
+
+
 def test_least_headroom_of_a_missing_device_fails():
     broken = stack({})
     del broken["xmnc2"]

@@ -97,6 +97,16 @@ def input_capacitance(devices):
     return total
 
 
+def check_held(yp, yn, shift, tolerance=1e-3):
+    """Refuses an operating point whose Y is not where the returns hold it.
+
+    ngspice's fallbacks after a failed Newton can end on another solution of the circuit.
+    """
+    if abs((yp - yn) - 2 * shift) > tolerance:
+        raise measure.MeasureError(f"Y sits {(yp - yn) * 1e3:.1f} mV apart, not the {2 * shift * 1e3:.0f} mV "
+                                   "the returns hold it at")
+
+
 def least_headroom(stacks):
     """The least VDS - vdsat of each group of HEADROOM over every operating point given."""
     margins = {}
@@ -139,6 +149,7 @@ def characterise(corner, work, netlist=NETLIST):
     stacks, levels = [], []
     for name, shift in (("swing_high", swing), ("swing_low", -swing)):
         held = simulate(name, corner, work, netlist, bench="op", shift=shift)
+        check_held(_value(held, "yp"), _value(held, "yn"), shift)
         levels.append((_value(held, "yp") + _value(held, "yn")) / 2)
         stacks.append(_point(held))
     for group, margin in least_headroom(stacks).items():
@@ -279,7 +290,8 @@ REASONS = {
                "pmos half of Gm drives Y; the loop crosses over near 0.33 MHz, far below that pole",
     "tau_ns": "the loop crosses over about 12 % below the sizing's beta times GBW, and the second pole at the "
               "nmos cascode's source slows the step by another 8 %",
-    "loop_error_db": "both are a few hundredths of a dB, and the loop gain at 20 kHz is 13 % below the sizing's",
+    "loop_error_db": "both are a few hundredths of a dB; the loop gain at 20 kHz falls short of the sizing's with the GBW "
+                     "measured from it",
     "systematic_pct": "exponential in tau/T_hold, so a 20 % slower tau more than doubles it; still well inside 0.3 %",
     "headroom_input_p_mv": "the sizing assumed the cascode bias holds each input 0.1 V over vdsat; the pmos diode "
                         "that sets VCP gives more",
