@@ -6,7 +6,7 @@ These notes hold the rules we add to the CCIA plan. Each rule is checked by a be
 Electrode offset
 ----------------
 
-The input chopper sits ahead of Cin, so an electrode's DC offset is chopped and amplified like signal. Every chopper edge steps the input by twice the offset, and Y would have to swing by twice the gain times that. The OTA keeps its headroom only within 0.2 V of 1.65 V on each side of Y (blocks/ccia/design_table.md), so with full signal on both channels it tolerates about 1.7 mV of offset. The OTA bench shows the case: 20 mV on channel 1 moves Y by 0.83 V instead of 4 V at tt (doc/ota_table.md).
+The input chopper sits ahead of Cin, so an electrode's DC offset is chopped and amplified like signal. Every chopper edge steps the input by twice the offset, and Y would have to swing by twice the gain times that. The OTA keeps its headroom only within 0.2 V of 1.65 V on each side of Y (blocks/ccia/design_table.md), so with full signal on both channels it tolerates about 1.7 mV of offset. The OTA bench shows the case: 20 mV on channel 1 moves Y by 1.56 V instead of 4 V at tt (doc/ota_table.md).
 
 * The CCIA must accept ±50 mV of electrode offset on either channel, on both at once, and of either sign.
 * Each channel gets a DC servo loop that integrates its own demodulated output and feeds the offset back through a capacitor Chp on each S. Chp must be at least Cin/54 so that the servo's output stays within 0.3 V to 3.0 V per side. We take Cin/40 (25 fF), which moves 1/β from 278 to 283 at ff_hot.

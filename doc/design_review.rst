@@ -92,7 +92,7 @@ The second reading worked three cases through the plan without simulating them. 
    * - C1
      - An ordinary electrode offset saturates the shared OTA. 20 mV on channel 1 asks ±2 V differential of Y, so both channels clip.
      - An offset range of ±50 mV on either or both channels, a DC servo loop per channel with Chp of Cin/40, a corner below 1 Hz and its noise counted, a power-on reset with a 1 s recovery bound, and the tone and crosstalk benches rerun with full offset.
-     - Still open and listed. benches/ota shows it at every corner: 20 mV on channel 1 moves Y by 0.83 V instead of 4 V at tt, a listed miss in doc/ota_table.md. The rows offset_gain_ch1 and offset_gain_ch2 are now binding rows of the locked ccia.limits.toml, and they stand in signoff/pending until the DC servo and the offset bench exist.
+     - Still open and listed. benches/ota shows it at every corner: 20 mV on channel 1 moves Y by 1.56 V instead of 4 V at tt, a listed miss in doc/ota_table.md. The rows offset_gain_ch1 and offset_gain_ch2 are now binding rows of the locked ccia.limits.toml, and they stand in signoff/pending until the DC servo and the offset bench exist.
    * - C2
      - At 18 dB the VGA must swing almost rail to rail, because the cross term reaches it unfiltered.
      - A second-order low-pass inside the VGA with at least 20 dB at f1 and at most 0.1 dB of loss up to 500 Hz, at most 0.2 pF on each OUT pin, and a run of the CCIA driving the VGA at 18 dB with 4 mVpp on both channels.
@@ -101,3 +101,83 @@ The second reading worked three cases through the plan without simulating them. 
      - The VGA's high-pass corner reaches 50 Hz at 85 °C with the CCIA's pseudo-resistor budget (6 Hz with the 264 GΩ now sized).
      - A corner of 1 Hz or less at ff_hot for every code, set by a switched-capacitor or duty-cycled resistor because no pseudo-resistor spans the corners, its noise counted, and recovery left to the power-on reset.
      - Not built yet. Named in the pending row vga:*.
+
+The servo, the power-on reset and the VGA
+-----------------------------------------
+
+A fresh reader worked cases through the plan with the DC servo, the power-on reset and the VGA's low-pass, using small behavioural models and hand calculation. None of these parts is built yet, so each row names the test or run that is planned for it. A planned test covers nothing until it runs in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - A servo sampled once per f1 period leaks the other channel in (500 Hz on channel 1 reaches channel 2 at −54 dB) and shifts (G1 − G2)/G1 by −1.0 %.
+     - high
+     - The integrator runs continuously or samples so that m1·m2 sums to zero over every f1 period. The same rule holds for the VGA's switched resistor.
+     - Planned: the xtalk bench (crosstalk row) and the tone bench (mismatch_corners) run with the servos in the loop.
+   * - R14
+     - A fast-settling window timed from AVDD is lost while RSTN is held low, and the integrators rail in the noise bench's operating point.
+     - high
+     - The window is counted in f1 periods after RSTN rises, and the integrators are held at reset while RSTN is low.
+     - Planned: the recovery run with RSTN rising 100 ms after AVDD, once per corner, kept in doc/, and the noise bench's operating point.
+   * - R15
+     - The reset puts S at the common mode, not at its own DC level, so Y steps by 1/β times the OTA's offset on release.
+     - high
+     - During the reset the OTA is in unity gain (S joined to Y) and M is joined to S.
+     - Planned: the recovery run, which also checks Y's DC level within 20 mV 1 s after RSTN rises.
+   * - R16
+     - Servo noise, corner and area cannot all be met as first budgeted.
+     - medium
+     - τ_int·C_int ≥ 34 pF·s per side, and a servo noise figure at 10 Hz beside the frozen-chopper noise row.
+     - Planned: the servo noise figure, compared once with √(4kT/(τ_int·C_int))/(2πf).
+   * - R17
+     - The PSRR argument left out the servo, whose output sits ahead of its chopper.
+     - medium
+     - 48 dB of differential supply rejection at the servo output, and the quiet bench run with 50 mV of offset on each channel.
+     - Planned: the servo's supply-rejection figure and the quiet bench with offset.
+
+The OTA as built
+----------------
+
+A fresh reader measured the OTA's schematic and benches against the plan, at the specification's corners and at others. The rows below cover its five findings. Figures are from ``make benches`` (doc/ota_table.md) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - At the design swing the CMFB pairs are fully steered, the output common mode falls by 80 mV to 97 mV and the NMOS cascode loses its headroom at ff_hot.
+     - high
+     - A CMFB whose linear range covers ±0.2 V per side, re-centred so that the quiet common mode sits within 20 mV of VCM, and headroom and gain measured with Y held at the swing.
+     - The CMFB now senses with long PMOS pairs and is re-centred (doc/ota.rst). The swing runs of benches/ota hold Y at ±0.2 V per side through the DC returns, both ways round, and give the headroom of every stack device, the output common mode, the DC gain and the gain at 20 kHz. At the swing the common mode stays within 5 mV of 1.65 V, the least headroom is 47.5 mV (NMOS input, ss_cold) and the DC gain is 94.5 dB or more. The 8 mV step across the swing gives the 2 mV step's gain within 0.01 dB against our limit of 0.03 dB. tests/test_ota.py checks each of these rows just past its limit, the least headroom over both swings in both orders, and refuses a run whose Y is not where the returns hold it.
+   * - A2
+     - Cp left out the overlap capacitances and the Miller factor of Cgd.
+     - medium
+     - Cp with cgsol, cgdol and the Miller factor of Cgd in the sizing and the benches, the budgets that move recomputed, and the input devices re-sized where 1/β passes 300.
+     - konlay/sizing/mos.py tabulates the overlaps, the fringe and the gate-bulk overlap, and blocks/ccia/sizing.py adds them with Cgd times one plus the drain's gain. With the true Cp the old pair gave 1/β of 307 at tt and 321 at ff_hot, so the input pair is now 176 µm and 144 µm and 1/β is at most 291 in the design table and 296 in doc/ota_table.md. benches/ota/run.py computes Cp from the operating point the same way, and tests/test_ota.py compares it with the ``.ac`` run of benches/ota/cp.sp within 5 % (1 % at every corner in doc/ota_table.md). tests/test_sizing.py compares the sizing's Cp with the same run. The τ test is tightened to 5 %. The flicker corners of the input devices (39 kHz to 44 kHz) stand in the design table as a listed miss: no size that keeps 1/β within 300 brings them below f1 (doc/sizing.rst).
+   * - A3
+     - The benches' capacitors ignored the cap corner.
+     - low
+     - The bench's MIM capacitors scaled per corner.
+     - benches/ota/closed.inc and load.inc scale Cin and the bridge by the corner's cap_cmim value from konlay/sizing/tables/passives.csv. The switches and the 0.2 pF pins are not MIM and stay as they are.
+   * - A4
+     - The 1 µA common-mode push was a large-signal test at ss_cold.
+     - low
+     - Push 0.1 µA.
+     - benches/ota/cmfb.sp pushes 0.1 µA a side.
+   * - A5
+     - The start-up figure read trapezoidal ringing.
+     - low
+     - Average over the last microseconds.
+     - The start-up current is the time-weighted mean of the last 20 µs (measure.tail_mean), and tests/test_ota.py shows that the mean of an alternating current is its centre while the last sample is not.

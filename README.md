@@ -50,11 +50,11 @@ make test
 
 ## Sizing
 
-blocks/ccia/design_table.md gives every budget of the plan at tt, ss_cold and ff_hot, from `python3 blocks/ccia/sizing.py`. Every line with a limit is met. The tightest are the input noise at 10 kHz (51.8 nV/√Hz at ff_hot against 60) and 1/β (280 against the plan's 300). doc/sizing.rst explains the models and lists what the plan did not budget.
+blocks/ccia/design_table.md gives every budget of the plan at tt, ss_cold and ff_hot, from `python3 blocks/ccia/sizing.py`. Every line with a limit is met but the flicker corners of the input devices, a listed miss (39 kHz to 44 kHz, which no input size that keeps 1/β within 300 brings below f1). The tightest are the input noise at 10 kHz (58.6 nV/√Hz at ff_hot against 60) and 1/β (291 against the plan's 300), both with the OTA's input capacitance counted with its overlaps and the Miller factor of Cgd. doc/sizing.rst explains the models and lists what the plan did not budget.
 
 ## OTA
 
-The OTA (blocks/ota/ota.sch) is a fully differential, cascoded current-reuse amplifier with a continuous-time CMFB, a constant-gm bias on rppd with its start-up, and its own common-mode reference. doc/ota_table.md gives every figure at tt, ss_cold and ff_hot beside the sizing's, from `python3 benches/ota/run.py`. Every row with a limit is met but one listed miss: an electrode offset of 20 mV clips Y, because the DC servo loop that doc/ccia.rst asks for is not built yet. It draws 24.4 µA from AVDD at ff_hot, its loop has 88° of phase margin in the CCIA's feedback, and channel 1's closed-loop gain is within 0.2 dB of 40 dB. doc/ota.rst describes the circuit and what the benches found.
+The OTA (blocks/ota/ota.sch) is a fully differential, cascoded current-reuse amplifier with a continuous-time CMFB, a constant-gm bias on rppd with its start-up, and its own common-mode reference. doc/ota_table.md gives every figure at tt, ss_cold and ff_hot beside the sizing's, from `make benches`, with the headroom, common mode and gain also measured with Y held at its full swing of ±0.2 V per side. Every row with a limit is met but one listed miss: an electrode offset of 20 mV clips Y, because the DC servo loop that doc/ccia.rst asks for is not built yet. It draws 24.1 µA from AVDD at ff_hot, its loop has 88° of phase margin in the CCIA's feedback, and channel 1's closed-loop gain is within 0.2 dB of 40 dB, also for an 8 mV step across the whole swing. The least headroom at the swing is 47.5 mV (the NMOS input at ss_cold). doc/ota.rst describes the circuit and what the benches found.
 
 ## Cells
 
@@ -65,6 +65,6 @@ The figures are from `make signoff` on 2026-12-23 (report in build/signoff/primi
 | guard_ring | one sg13_hv_nmos (w = 1 µm, l = 0.5 µm) with its gate contact, in a closed p+ ring | pass | pass | pass | 18.7 |
 | cc_pair_n | two sg13_hv_nmos of w = 4 µm, l = 0.5 µm, ng = 4, as ABBA units of two fingers with dummies, in a p+ ring | pass | pass | pass | 79.3 |
 | cc_pair_p | two sg13_hv_pmos of w = 20 µm, l = 2 µm, ng = 4, in two rows (AB over BA) with dummies, n-well with a closed n+ tap ring, p+ ring | pass | pass | pass | 511.0 |
-| ota_input_stage | the NMOS pair (w = 256 µm, l = 1 µm, ng = 32) and the PMOS pair (w = 200 µm, l = 1 µm, ng = 32), each in two rows of four units (AB AB over BA BA), in one p+ ring | pass | pass | pass | 2580 |
+| ota_input_stage | the NMOS pair (w = 176 µm, l = 1 µm, ng = 32) and the PMOS pair (w = 144 µm, l = 1 µm, ng = 16), each in two rows of four units (AB AB over BA BA), in one p+ ring | pass | pass | pass | 2621 |
 
 `signoff run signoff/primitives.toml` ends `SIGNOFF OPEN`: the cap_ratio row waits for the cap array and the shield_strip_removed fault for the shielded route. `signoff run signoff/ccia.toml` ends `SIGNOFF OPEN` with every row of the specification pending, because the CCIA is not drawn yet. signoff/pending gives each reason.
