@@ -1,0 +1,158 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from konlay import netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "blocks" / "ccia" / "ccia.spice"
+
+
+# DC PATHS
+
+def test_ccia_has_no_floating_net():
+    assert netlist.floating_nets(netlist.read_all(NETLIST), "ccia") == []
+
+
+def test_mid_node_floats_without_its_pseudo_resistor(tmp_path):
+    text = NETLIST.read_text()
+    cut = re.sub(r"^XPMSP .*\n", "", text, flags=re.M)
+    assert cut != text
+    changed = tmp_path / "ccia.spice"
+    changed.write_text(cut)
+    assert netlist.floating_nets(netlist.read_all(changed), "ccia") == ["MP"]
+
+
+# CAPACITORS
+
+def units(circuit, plus, minus):
+    return sum(1 for item in circuit.instances if item.model == "cap_cmim" and item.nodes == [plus, minus])
+
+
+def test_capacitors_are_repeated_units():
+    circuit = netlist.read_all(NETLIST)["ccia"]
+    for item in circuit.instances:
+        assert item.params.get("m", "1") == "1", item.name
+        if item.model == "cap_cmim":
+            assert (item.params["w"], item.params["l"]) == ("8.11u", "8.11u"), item.name
+    for channel in (1, 2):
+        assert units(circuit, "SP", f"C{channel}P") == units(circuit, "SN", f"C{channel}N") == 10
+    assert units(circuit, "YN", "MP") == units(circuit, "YP", "MN") == 1
+    assert units(circuit, "SP", "MP") == units(circuit, "SN", "MN") == 1
+    assert units(circuit, "MP", "VSS") == units(circuit, "MN", "VSS") == 8
+
+
+# GAIN BY A SECOND METHOD
+
+TONE_RAW = ROOT / "build" / "signoff" / "ccia" / "spec" / "tone" / "tt" / "tone.raw"
+
+
+@pytest.fixture(scope="module")
+def tone_traces(tmp_path_factory):
+    """The tt tone run that make signoff left, or a fresh one when it is missing or older than the netlist."""
+    import subprocess
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import fft
+    raw = TONE_RAW
+    if not raw.exists() or raw.stat().st_mtime < NETLIST.stat().st_mtime:
+        subprocess.run(["make", "-s", "netlists"], cwd=ROOT, check=True)
+        result = subprocess.run(["signoff", "sim", "signoff/ccia.toml", "tone", "--corner", "tt", "--schematic",
+                                 "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+        runs = sorted((ROOT / "build" / "signoff").glob("ccia.sim.tone/spec/tone/tt/tone.raw"))
+        assert runs, result.stdout
+        raw = runs[0]
+    return fft, fft.read_raw(raw)
+
+
+def sine_fit_gain(fft, traces, start, window, tone):
+    from scipy.optimize import curve_fit
+    time = fft.trace(traces, "time")
+    chosen = (time >= start) & (time <= start + window)
+
+    def fitted(signal):
+        def model(t, a, b, c):
+            return a * np.sin(2 * math.pi * tone * t) + b * np.cos(2 * math.pi * tone * t) + c
+        (a, b, _c), _ = curve_fit(model, time[chosen], signal[chosen], p0=(1e-3, 0.0, 0.0))
+        return math.hypot(a, b)
+
+    drive = fft.trace(traces, "v(in1p)") - fft.trace(traces, "v(in1n)")
+    return 20 * math.log10(fitted(fft.trace(traces, "v(lp1)")) / fitted(drive))
+
+
+# A listed miss: no tone run of the block finishes yet, because its transient stops at the
+# divider's first clock edge after reset (doc/ccia.rst).
+@pytest.mark.xfail(reason="the CCIA's transient stops at the divider's first clock edge", strict=False)
+def test_gain_by_fft_against_a_sine_fit_and_the_bridge(tone_traces):
+    fft, traces = tone_traces
+    figures = fft.tone_figures(traces, 200.0, 5e-3, 1e-3)
+    assert sine_fit_gain(fft, traces, 1e-3, 5e-3, 200.0) == pytest.approx(figures["gain_ch1_db"], abs=0.02)
+    # Cin/Cfb by hand: ten units over 1 * 1 / (1 + 1 + 8) units, 40 dB, less the loop and Y to S losses
+    assert figures["gain_ch1_db"] == pytest.approx(20 * math.log10(10 / (1 * 1 / 10)), abs=0.5)
+    assert figures["gain_ch2_db"] == pytest.approx(40.0, abs=0.5)
+
+
+# RUN-TIME TABLE
+
+def write_log(folder, seconds, points=1000, iterations=3000, finished=True):
+    folder.mkdir(parents=True)
+    lines = ["No. of Data Rows : 10"]
+    if finished:
+        lines += [f"Transient iterations = {iterations}", f"Transient timepoints = {points}",
+                  f"Transient analysis time = {seconds}"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_run_time_table_of_corners_and_samples(tmp_path):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("runtimes", ROOT / "benches" / "ccia" / "runtimes.py")
+    runtimes = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(runtimes)
+    write_log(tmp_path / "tone" / "tt", 120.5, 90000, 300000)
+    for order, seconds in enumerate((140.0, 110.0, 130.0)):
+        write_log(tmp_path / "tone" / f"tt_sample_{order + 1}", seconds)
+    text = runtimes.table(runtimes.collect(tmp_path), "here")
+    assert "| tone | tt | 120 | 90000 | 300000 |" in text
+    assert "| tone | 3 mismatch samples | 380 in all, 110 to 140 each |" in text
+    write_log(tmp_path / "tone" / "ff_hot", 1.0, finished=False)
+    with pytest.raises(runtimes.LogError, match="ff_hot/run.log has no transient time"):
+        runtimes.collect(tmp_path)
+    with pytest.raises(runtimes.LogError, match="no run.log"):
+        runtimes.collect(tmp_path / "none")
+
+
+# IDEAL DIVIDER FOR DESIGN RUNS
+
+def load_ideal():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("ideal_divider", ROOT / "benches" / "ccia" / "ideal_divider.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_ideal_divider_takes_the_place_of_the_drawn_one():
+    ideal = load_ideal()
+    text = ideal.netlist(NETLIST.read_text())
+    assert text.count(".subckt divider ") == 1
+    assert "Vhold hold 0 pulse" in text and "XMPCA" not in text
+    assert "XDIV CLK RSTN" in text
+
+
+def test_ideal_divider_refuses_a_netlist_without_one_divider():
+    ideal = load_ideal()
+    with pytest.raises(ideal.BenchError, match="holds 0 divider subcircuits"):
+        ideal.netlist(".subckt ccia A B\n.ends\n")
+    twice = NETLIST.read_text() + "\n.subckt divider A\n.ends\n"
+    with pytest.raises(ideal.BenchError, match="holds 2 divider subcircuits"):
+        ideal.netlist(twice)
+
+
+def test_design_run_saves_what_the_bench_writes():
+    deck = load_ideal().deck("tt", Path("/nowhere/ccia.spice"))
+    assert ".control" not in deck and ".save v(in1p) v(in1n) v(in2p) v(in2n) v(lp1) v(lp2) i(vavdd)" in deck
+    assert ".include /nowhere/ccia.spice" in deck and ".lib cornerMOShv.lib mos_tt" in deck
