@@ -1,7 +1,70 @@
 CCIA notes
 ==========
 
-These notes hold the rules we add to the CCIA plan. Each rule is checked by a bench row of our own once the part is built. Until then the case is named in signoff/pending. A fresh reviewer worked numbers through the first version of these rules, and the changes that review asked for are in.
+The CCIA's schematic is blocks/ccia/ccia.sch, netlisted by xschem into blocks/ccia/ccia.spice with every sub-cell (``make netlists``). These notes describe it, what its first simulations found, and the rules we add to the CCIA plan. Each rule is checked by a bench row of our own once the part is built. Until then the case is named in signoff/pending. A fresh reviewer worked numbers through the first version of the rules, and the changes that review asked for are in.
+
+Schematic
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - cell and instances
+     - notes
+   * - divider
+     - blocks/divider (XDIV)
+     - static flip-flops in sg13_hv devices on DVDD, drawn but not yet simulated through (see below)
+   * - input choppers
+     - blocks/chopper (XCHI1, XCHI2)
+     - four transmission gates, NMOS w = 2 µm, PMOS w = 4 µm, PMOS wells on DVDD
+   * - Cin
+     - 10 cap_cmim units of 8.11 µm a side and channel (XCIN1P0 to XCIN2N9)
+     - the top plate faces S, the bottom plate the chopper
+   * - OTA
+     - blocks/ota (XOTA)
+     - doc/ota.rst
+   * - T-bridges
+     - C1 and C2 one unit each, C3 eight units, per side
+     - C1 and C2 have their bottom plates on M, C3 its bottom plate on VSS
+   * - DC paths
+     - blocks/pseudo_resistor: Y to R, R to S, M to S, per side, with one unit from R to VSS
+     - see below
+   * - output choppers
+     - blocks/chopper (XCHO1, XCHO2)
+     - the same cell; the divider opens every switch for the hold
+
+Every capacitor is a repeated instance of the one unit, and konlay's floating-net check finds no net of the CCIA without a DC path to a port (tests/test_ccia.py). It flags M when the M to S pseudo-resistor is taken out.
+
+The Y to S path
+---------------
+
+The first tone run of the schematic, with an ideal divider, gave 38.7 dB instead of 39.8 dB. A single pseudo-resistor from Y to S couples them through its own devices, the gate of the Y-side PMOS to its channel and well, and the well to the S-side PMOS, by about 1.3 fF. That is more than six times the 0.2 fF budget for all Y to S coupling and took about 1 dB off the gain. The DC path from Y to S is therefore two pseudo-resistors in series, and their middle node R is held at AC ground by one 100 fF unit to VSS. The coupling then ends on R, and a 2 mV step gives 39.79 dB against 39.88 dB with ideal 1 TΩ returns. The DC resistance from Y to S doubles, and the noise current reaching S is that of one pseudo-resistor, because the unit on R shunts the other.
+
+The operating point
+-------------------
+
+S, M and R reach the rest of the circuit only through pseudo-resistors of 10¹³ Ω and more. ngspice's operating point then leaves them wherever its current tolerance stops it: in one run M sat at 0.38 V while S sat at 1.61 V, and the gain collapsed because the M to S pseudo-resistor conducted with 1.2 V across it. The benches therefore start these six nets at 1.65 V with ``.ic``, which is where the loop holds them in steady state. The power-on reset of the plan (unity gain and M joined to S) will make this the circuit's own starting point.
+
+With 1 TΩ ideal returns in place of the pseudo-resistors, S settles 63 mV above Y. Some current of about 60 fA leaves S, and across 3·10¹³ Ω at tt it would move S far from Y's level in steady state. We have not found its source yet. It matters for the servo and the reset, not for a 6 ms bench that starts at the right level.
+
+The divider in simulation
+-------------------------
+
+No transient of the divider finishes. Every run of benches/divider/divider.sp stops within a few clock edges after RSTN rises, with "Timestep too small" on the node nearest the clock input (``clkb``), and so does every tone run of the CCIA (signoff/pending). What was tried:
+
+* flip-flops with transmission gates (blocks/divider, 228 devices), with clocked inverters, and fully static six-NAND flip-flops with no transmission gate (256 devices, a scratch netlist). All fail in the same way, always at the logic driven from CLK.
+* integration and tolerances: gear of order 1 and 2, xmu, trtol, reltol down to 1e-4, abstol, vntol, chgtol, rshunt, gmin up to 1e-9, the relaxed set suggested for the kit's transients, and another linear solver.
+* the clock: edges from 1 ns to 50 ns, a sine, a series resistor, and a four times stronger clock buffer.
+* 2 fF on every node of the divider, as a diagnosis only. The run then fails later (at 33 µs).
+* the models: gate and bulk resistance taken out of the model cards, and PSP103 rebuilt from the kit's Verilog-A with its induced-gate-noise network removed. Neither moves the failure.
+
+Inverter chains of the same devices run at 640 kHz without trouble, and a single toggle stage alone passes at ss_cold and ff_hot and fails at tt. The failure therefore lies in how ngspice and the OSDI build of PSP103 handle a regenerative latch flipping next to a clock edge. The next step is a minimal reproducer for the simulator and the kit.
+
+Run time
+--------
+
+With the divider replaced by ideal sources, one 6 ms tone run takes about 130 s on one thread. The kit's PSP103 costs about 3.6 µs per device per Newton iteration, and the divider's 228 devices would nearly quadruple the cost of every iteration. The clock edges already set the time step (about 21,000 points per millisecond), so a run with the divider is expected to take 5 to 8 minutes. The 43 tone runs of the specification would then take about 4 to 6 hours on one core, far beyond CI's 60 minutes on 2 cores. doc/ccia_ideal_divider.md gives the figures and run times of the design run with the ideal divider.
 
 Electrode offset
 ----------------

@@ -34,12 +34,12 @@ First review
      - CI cannot end in 60 minutes with eight benches at three corners.
      - high
      - Four transient benches (tone, xtalk, quiet, noise), one coherent window each, the Cin fault judged on mismatch_corners, and a run-time table.
-     - Partly: doc/ota_table.md gives each OTA bench's run time at every corner (10 s at most, for the 6 µs step). Planned: the run-time table of the CCIA benches at schematic level and after the first extraction. .ci/run prints its own run time.
+     - Partly: doc/ota_table.md gives each OTA bench's run time at every corner (13 s at most). With an ideal divider one 6 ms tone run of the CCIA schematic takes about 130 s on one thread (doc/ccia_ideal_divider.md), and with the divider's 228 devices we estimate 5 to 8 minutes, so the 43 tone runs would not fit CI's 60 minutes on 2 cores (doc/ccia.rst). No tone run of the block with its own divider finishes yet. .ci/run prints its own run time.
    * - R5
      - The input pairs' Cgd would sit on the feedback path.
      - high
      - Cascoded input pairs, Y to S coupling of 0.2 fF at most, S on shielded routes with a VSS strip towards Y.
-     - Partly: the OTA schematic has cascoded input pairs, and its closed-loop step (doc/ota_table.md, and test_committed_table_matches_tt) shows channel 1's gain within 0.2 dB of 40 dB. The step first showed that 2 µm NMOS cascodes let the input pairs' Cgd couple about 0.3 fF from Y to S, so they are now 8 µm long (doc/ota.rst). ota_input_stage is signed off in signoff/primitives.toml. Planned: the extracted Y to S capacitance and the shield part of the layout check with its fault.
+     - Partly: the OTA schematic has cascoded input pairs, and its closed-loop step (doc/ota_table.md, and test_committed_table_matches_tt) shows channel 1's gain within 0.2 dB of 40 dB. The step first showed that 2 µm NMOS cascodes let the input pairs' Cgd couple about 0.3 fF from Y to S, so they are now 8 µm long (doc/ota.rst). ota_input_stage is signed off in signoff/primitives.toml. The first tone run of the CCIA schematic found about 1.3 fF of Y to S coupling through a single pseudo-resistor's own devices, so the DC path from Y to S now runs through two pseudo-resistors with their middle node held at AC ground (doc/ccia.rst), and a 2 mV step gives 39.79 dB against 39.88 dB with ideal returns. Planned: the extracted Y to S capacitance and the shield part of the layout check with its fault.
    * - R6
      - The pseudo-resistor at ff_hot is too small.
      - high
@@ -49,7 +49,7 @@ First review
      - The T-bridge mid node has no DC path.
      - high
      - A pseudo-resistor from M to S, and the netlist reader flags any net joined by capacitors alone. No rshunt in any bench.
-     - konlay/netlist.py flags every net from which no DC path (a channel, a junction or a resistor) leads to a port or ground, inner nets of sub-cells included. tests/test_ota.py shows that the T-bridge's M fails alone and passes with a pseudo-resistor to S, and that the OTA has no such net. tests/test_netlist.py shows that two nets tied by a resistor but reached by capacitors alone both fail, and pass with a resistor to a port. The sizing counts the pseudo-resistor from M to S in the noise and shows that S takes over an hour to find its DC level at ss_cold, so the CCIA schematic needs a start-up reset. The check runs on the CCIA netlist once it exists.
+     - konlay/netlist.py flags every net from which no DC path (a channel, a junction or a resistor) leads to a port or ground, inner nets of sub-cells included. tests/test_ota.py shows that the T-bridge's M fails alone and passes with a pseudo-resistor to S, and that the OTA has no such net. tests/test_netlist.py shows that two nets tied by a resistor but reached by capacitors alone both fail, and pass with a resistor to a port. The sizing counts the pseudo-resistor from M to S in the noise and shows that S takes over an hour to find its DC level at ss_cold, so the CCIA schematic needs a start-up reset. tests/test_ccia.py runs the check on the CCIA netlist, which passes, and shows that M fails when the M to S pseudo-resistor is taken out.
    * - R8
      - The frozen-chopper noise bench has no defined phase.
      - high

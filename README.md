@@ -44,6 +44,8 @@ make test
 | benches/ota/ | the OTA's ngspice decks, their measurements and the script that writes doc/ota_table.md |
 | blocks/primitives/ | the schematics and generator of the signed-off primitive cells |
 | blocks/ota_input_stage/ | the OTA's NMOS and PMOS input pairs |
+| blocks/ccia/, blocks/chopper/, blocks/divider/, blocks/pseudo_resistor/ | the CCIA's top schematic and symbol and its sub-cells, each with the netlist xschem writes |
+| benches/ccia/, benches/divider/, benches/fft.py | the CCIA's tone bench and its design run with an ideal divider, the divider's own bench, and the coherent FFT |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, with tests/cases for inputs we write and tests/faults for planted bugs |
 | doc/ | the design review table and engineering notes (sizing, supply rejection, CCIA and VGA rules) |
@@ -56,6 +58,10 @@ blocks/ccia/design_table.md gives every budget of the plan at tt, ss_cold and ff
 
 The OTA (blocks/ota/ota.sch) is a fully differential, cascoded current-reuse amplifier with a continuous-time CMFB, a constant-gm bias on rppd with its start-up, and its own common-mode reference. doc/ota_table.md gives every figure at tt, ss_cold and ff_hot beside the sizing's, from `make benches`, with the headroom, common mode and gain also measured with Y held at its full swing of ±0.2 V per side. Every row with a limit is met but one listed miss: an electrode offset of 20 mV clips Y, because the DC servo loop that doc/ccia.rst asks for is not built yet. It draws 24.1 µA from AVDD at ff_hot, its loop has 88° of phase margin in the CCIA's feedback, and channel 1's closed-loop gain is within 0.2 dB of 40 dB, also for an 8 mV step across the whole swing. The least headroom at the swing is 47.5 mV (the NMOS input at ss_cold). doc/ota.rst describes the circuit and what the benches found.
 
+## CCIA
+
+The CCIA's schematic (blocks/ccia/ccia.sch) holds the divider, two input and two output choppers, Cin and the T-bridges as repeated 100 fF cap_cmim units, the OTA, and pseudo-resistors for the DC levels of S and M. Its tone bench (benches/ccia/tone.sp, with benches/fft.py) is a bench of `signoff run signoff/ccia.toml`, but no run of it finishes yet: every transient stops at the divider's first clock edge after reset, so the tone rows stay in signoff/pending. With the divider replaced by ideal sources, `python3 benches/ccia/ideal_divider.py` gives the analog path's figures in doc/ccia_ideal_divider.md. doc/ccia.rst describes the block, the divider's failure and the run time it implies.
+
 ## Cells
 
 The figures are from `make signoff` on 2026-12-23 (report in build/signoff/primitives/report.json).
@@ -67,4 +73,4 @@ The figures are from `make signoff` on 2026-12-23 (report in build/signoff/primi
 | cc_pair_p | two sg13_hv_pmos of w = 20 µm, l = 2 µm, ng = 4, in two rows (AB over BA) with dummies, n-well with a closed n+ tap ring, p+ ring | pass | pass | pass | 511.0 |
 | ota_input_stage | the NMOS pair (w = 176 µm, l = 1 µm, ng = 32) and the PMOS pair (w = 144 µm, l = 1 µm, ng = 16), each in two rows of four units (AB AB over BA BA), in one p+ ring | pass | pass | pass | 2621 |
 
-`signoff run signoff/primitives.toml` ends `SIGNOFF OPEN`: the cap_ratio row waits for the cap array and the shield_strip_removed fault for the shielded route. `signoff run signoff/ccia.toml` ends `SIGNOFF OPEN` with every row of the specification pending, because the CCIA is not drawn yet. signoff/pending gives each reason.
+`signoff run signoff/primitives.toml` ends `SIGNOFF OPEN`: the cap_ratio row waits for the cap array and the shield_strip_removed fault for the shielded route. `signoff run signoff/ccia.toml` ends `SIGNOFF OPEN` with every row of the specification pending: the CCIA has a schematic but no layout, and its tone bench does not finish yet. signoff/pending gives each reason.
