@@ -91,7 +91,7 @@ def test_gain_by_fft_against_a_sine_fit_and_the_bridge(tone_traces):
     fft, traces = tone_traces
     figures = fft.tone_figures(traces, 200.0, 5e-3, 1e-3)
     assert sine_fit_gain(fft, traces, 1e-3, 5e-3, 200.0) == pytest.approx(figures["gain_ch1_db"], abs=0.02)
-    # Cin/Cfb by hand: ten units over 1 * 1 / (1 + 1 + 8) units, 40 dB, less the loop and Y to S losses
+    # Cin/Cfb from the unit counts: ten units over 1 * 1 / (1 + 1 + 8), 40 dB, less the loop and Y to S losses
     assert figures["gain_ch1_db"] == pytest.approx(20 * math.log10(10 / (1 * 1 / 10)), abs=0.5)
     assert figures["gain_ch2_db"] == pytest.approx(40.0, abs=0.5)
 

@@ -376,3 +376,12 @@ def test_ngspice_log_problems():
     assert spice.problems("Warning: source stepping failed\nNote: Transient op started\nWarning: Transient op failed\n") != []
     assert spice.problems("Warning: singular matrix:  check node mp\n") == ["Warning: singular matrix:  check node mp"]
     assert spice.problems("Error: unknown subckt: xota\n") != []
+
+
+def test_judge_names_every_failing_corner_and_spares_a_listed_miss():
+    corners = ("tt", "ss_cold", "ff_hot")
+    assert budgets.judge("noise", corners, [50.0, 60.0, 60.01], high=60.0) == ("FAILS at ff_hot", ["noise at ff_hot"])
+    assert budgets.judge("noise", corners, [60.01, 60.0, 50.0], high=60.0) == ("FAILS at tt", ["noise at tt"])
+    assert budgets.judge("noise", corners, [61.0, 60.0, 62.0], high=60.0, listed=True) == (
+        "FAILS at tt, ff_hot (listed miss)", [])
+    assert budgets.judge("gain", corners, [39.5, 40.5, 40.0], 39.5, 40.5) == ("meets", [])

@@ -321,14 +321,10 @@ def table(results, design_figures, times):
                 reason = REASONS.get(key, "") or "no reason found yet"
         verdict = ""
         if low is not None or high is not None:
-            failed = [corner for corner, value in zip(CORNERS, measured)
-                      if budgets.verdict(value, low, high) != "meets"]
-            verdict = "meets" if not failed else "FAILS at " + ", ".join(failed)
-            if failed and key in MISSES:
-                verdict += " (listed miss)"
+            verdict, failed = budgets.judge(item, CORNERS, measured, low, high, key in MISSES)
+            failures += failed
+            if verdict.endswith("(listed miss)"):
                 reason = MISSES[key]
-            else:
-                failures += [f"{item} at {corner}" for corner in failed]
         limit = ("" if low is None and high is None else f"{low:g} to {high:g}" if low is not None and high is not None
                  else f">= {low:g}" if low is not None else f"<= {high:g}")
         cells = [_format(value) for value in measured] + ([_format(value) for value in sized] if sized else [""] * len(CORNERS))

@@ -301,17 +301,12 @@ def table(design):
     for item, name, unit, low, high, note in ROWS:
         values = [figures[corner][name] for corner in CORNERS]
         limit = _limit(low, high)
-        verdicts = [budgets.verdict(value, low, high) for value in values]
+        verdict = ""
         if limit:
-            failed = [corner for corner, word in zip(CORNERS, verdicts) if word != "meets"]
-            verdict = "meets" if not failed else "FAILS at " + ", ".join(failed)
-            if failed and name in MISSES:
-                verdict += " (listed miss)"
+            verdict, failed = budgets.judge(item, CORNERS, values, low, high, name in MISSES)
+            failures += failed
+            if verdict.endswith("(listed miss)"):
                 note = MISSES[name]
-            else:
-                failures += [f"{item} at {corner}" for corner in failed]
-        else:
-            verdict = ""
         lines.append(f"| {item} | " + " | ".join(_format(value) for value in values)
                      + f" | {unit} | {limit} | {verdict} | {note} |")
     return "\n".join(lines) + "\n", figures, failures

@@ -77,3 +77,12 @@ def verdict(value, low=None, high=None):
     if high is not None and value > high:
         return "FAILS"
     return "meets"
+
+
+def judge(item, corners, values, low=None, high=None, listed=False):
+    """Verdict over corners and the failures it adds; a listed miss is printed and adds none."""
+    failed = [corner for corner, value in zip(corners, values) if verdict(value, low, high) != "meets"]
+    text = "meets" if not failed else "FAILS at " + ", ".join(failed)
+    if failed and listed:
+        return text + " (listed miss)", []
+    return text, [f"{item} at {corner}" for corner in failed]
