@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -32,3 +33,19 @@ def test_stage_toggles_on_every_rising_clock_edge_with_a_fine_step(tmp_path):
                    raises=spice.SpiceError, strict=False)
 def test_stage_runs_with_the_benches_step(tmp_path):
     spice.run(deck("60u", "1u"), tmp_path / "coarse", "stage")
+
+
+def test_same_stage_with_a_builtin_model_runs_with_the_benches_step(tmp_path):
+    # ngspice's own BSIM4 with default parameters, to tell the model from the circuit
+    text = STAGE.read_text()
+    for kind in ("nmos", "pmos"):
+        text = re.sub(rf"^X(M\S+ \S+ \S+ \S+ \S+) sg13_hv_{kind} (w=\S+ l=\S+) ng=1 m=1", rf"\1 b{kind} \2",
+                      text, flags=re.M)
+    text += ("\n.model bnmos nmos level=54 version=4.8 toxe=7.5n vth0=0.6"
+             "\n.model bpmos pmos level=54 version=4.8 toxe=7.5n vth0=-0.6\n")
+    assert "sg13_hv" not in text
+    stage = tmp_path / "stage_bsim4.spice"
+    stage.write_text(text)
+    traces = spice.run(deck("60u", "1u").replace(str(STAGE), str(stage)), tmp_path / "bsim4", "stage")
+    q = np.real(traces["q0"]) > 1.65
+    assert int(np.sum(q[1:] != q[:-1])) >= 30
