@@ -59,7 +59,7 @@ No transient of the divider finishes. Every run of benches/divider/divider.sp st
 * 2 fF on every node of the divider, as a diagnosis only. The run then fails later (at 33 µs).
 * the models: gate and bulk resistance taken out of the model cards, and PSP103 rebuilt from the kit's Verilog-A with its induced-gate-noise network removed. Neither moves the failure.
 
-Inverter chains of the same devices run at 640 kHz without trouble, and a single toggle stage alone passes at ss_cold and ff_hot and fails at tt. A maximum time step of 1 ns lets the divider run (12 µs at tt in 29 s on one thread), and 3 ns does not. Larger steps are accepted although they carry a latch across its decision, which suggests that the step control does not see the devices' own charges. At 1 ns a 6 ms run would take hours, so this is no way out. tests/test_divider.py keeps one six-NAND toggle stage (tests/cases/divider/toggle_stage.spice) as the reproducer: it toggles on every rising edge with a 1 ns step, and its run with a 1 µs step stops at a clock edge, a listed miss. The same stage with ngspice's built-in BSIM4 model in place of the kit's devices runs with the 1 µs step and toggles on every edge, which points at the kit's PSP103 build under ngspice rather than at the circuit. The failure therefore lies in how ngspice and the OSDI build of PSP103 handle a regenerative latch flipping next to a clock edge. The next step is to take this reproducer to the simulator's and the kit's maintainers, or to find a divider whose time steps the bench can afford.
+Inverter chains of the same devices run at 640 kHz without trouble, and a single toggle stage alone passes at ss_cold and ff_hot and fails at tt. A maximum time step of 1 ns lets the divider run (12 µs at tt in 29 s on one thread), and 3 ns does not. Larger steps are accepted although they carry a latch across its decision, which suggests that the step control does not see the devices' own charges. At 1 ns a 6 ms run would take hours, so this is no way out. tests/test_divider.py keeps one six-NAND toggle stage (tests/cases/divider/toggle_stage.spice) as the reproducer: it toggles on every rising edge with a 1 ns step, and its run with a 1 µs step stops at a clock edge, a listed miss. The same stage with ngspice's built-in BSIM4 model in place of the kit's devices runs with the 1 µs step and toggles on every edge, which points at the kit's PSP103 build under ngspice rather than at the circuit. Device size matters: the same stage with l = 1 µm or 2 µm on every device, or with three times the width, runs 200 µs at every corner with the 1 µs step. A whole six-NAND divider with l = 2 µm (a scratch netlist, 256 devices) then runs 250 µs at every corner, with no two switches of a chopper on at once, the reset state right and a hold of 1.55 µs after each f2 edge, but its counter miscounts (f2 shows extra edges at ss_cold and ff_hot), and 250 µs take about 12,000 timepoints and 63,000 iterations. A 6 ms tone run with it would take about half an hour. A divider the benches can afford must therefore be both long-channel and far cheaper, or the plan must judge the analog rows with the divider modelled. The failure therefore lies in how ngspice and the OSDI build of PSP103 handle a regenerative latch flipping next to a clock edge. The next step is to take this reproducer to the simulator's and the kit's maintainers, or to find a divider whose time steps the bench can afford.
 
 Run time
 --------

@@ -49,3 +49,13 @@ def test_same_stage_with_a_builtin_model_runs_with_the_benches_step(tmp_path):
     traces = spice.run(deck("60u", "1u").replace(str(STAGE), str(stage)), tmp_path / "bsim4", "stage")
     q = np.real(traces["q0"]) > 1.65
     assert int(np.sum(q[1:] != q[:-1])) >= 30
+
+
+def test_same_stage_with_long_devices_runs_with_the_benches_step(tmp_path):
+    # l = 2 um on every device: the direction a divider that the benches can afford must take
+    text = re.sub(r"(sg13_hv_(?:nmos|pmos) w=\S+) l=\S+", r"\1 l=2u", STAGE.read_text())
+    stage = tmp_path / "stage_long.spice"
+    stage.write_text(text)
+    traces = spice.run(deck("60u", "1u").replace(str(STAGE), str(stage)), tmp_path / "long", "stage")
+    q = np.real(traces["q0"]) > 1.65
+    assert int(np.sum(q[1:] != q[:-1])) >= 30
