@@ -64,7 +64,7 @@ Inverter chains of the same devices run at 640 kHz without trouble, and a single
 Run time
 --------
 
-With the divider replaced by ideal sources, one 6 ms tone run takes about 130 s on one thread. The kit's PSP103 costs about 3.6 µs per device per Newton iteration, and the divider's 228 devices would nearly quadruple the cost of every iteration. The clock edges already set the time step (about 21,000 points per millisecond), so a run with the divider is expected to take 5 to 8 minutes. The 43 tone runs of the specification would then take about 4 to 6 hours on one core, far beyond CI's 60 minutes on 2 cores. doc/ccia_ideal_divider.md gives the figures and run times of the design run with the ideal divider.
+With the divider replaced by ideal sources, one 6 ms tone run takes about 130 s on one thread. The kit's PSP103 costs about 3.6 µs per device per Newton iteration, and the divider's 228 devices would nearly quadruple the cost of every iteration. The clock edges already set the time step (about 21,000 points per millisecond), so a run with the divider would take at least 5 to 8 minutes if it converged at today's steps, and the long-channel divider that does converge needs about half an hour. The 43 tone runs of the specification would then take between 4 and 20 hours on one core, far beyond CI's 60 minutes on 2 cores. doc/ccia_ideal_divider.md gives the figures and run times of the design run with the ideal divider.
 
 Electrode offset
 ----------------

@@ -34,7 +34,7 @@ First review
      - CI cannot end in 60 minutes with eight benches at three corners.
      - high
      - Four transient benches (tone, xtalk, quiet, noise), one coherent window each, the Cin fault judged on mismatch_corners, and a run-time table.
-     - Partly: doc/ota_table.md gives each OTA bench's run time at every corner (13 s at most). With an ideal divider one 6 ms tone run of the CCIA schematic takes about 130 s on one thread (doc/ccia_ideal_divider.md), and with the divider's 228 devices we estimate 5 to 8 minutes, so the 43 tone runs would not fit CI's 60 minutes on 2 cores (doc/ccia.rst). No tone run of the block with its own divider finishes yet. .ci/run prints its own run time.
+     - Partly: doc/ota_table.md gives each OTA bench's run time at every corner (13 s at most). With an ideal divider one 6 ms tone run of the CCIA schematic takes about 130 s on one thread (doc/ccia_ideal_divider.md), and with a transistor divider we estimate 5 to 30 minutes, so the 43 tone runs would not fit CI's 60 minutes on 2 cores (doc/ccia.rst). No tone run of the block with its own divider finishes yet. .ci/run prints its own run time.
    * - R5
      - The input pairs' Cgd would sit on the feedback path.
      - high
