@@ -283,7 +283,7 @@ ROWS = [
 
 # Lines known to fail, and why; they are printed as listed misses and fail nothing
 MISSES = {
-    "flicker_corner_n_khz": "PSP puts the corner of these devices near 30 kHz at any size that keeps 1/beta <= 300; "
+    "flicker_corner_n_khz": "PSP puts the corner of these devices at 30 kHz or more at any size that keeps 1/beta <= 300; "
                             "2 kHz at 7 uA needs about 4000 um2 of gate, about 10 pF on S (doc/sizing.rst)",
     "flicker_corner_p_khz": "as for the nmos input",
 }

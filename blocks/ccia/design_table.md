@@ -10,7 +10,7 @@ Made by `python3 blocks/ccia/sizing.py` from the tables in konlay/sizing/tables,
 | gm/ID of the nmos input | 27.4 | 35 | 22.9 | 1/V |  |  |  |
 | gm/ID of the pmos input | 20 | 25.8 | 16.6 | 1/V |  |  |  |
 | Gm per side | 332 | 298 | 370 | uS |  |  | gm_n + gm_p |
-| flicker corner of the nmos input | 43.7 | 43.3 | 42.5 | kHz | <= 2 | FAILS at tt, ss_cold, ff_hot (listed miss) | PSP puts the corner of these devices near 30 kHz at any size that keeps 1/beta <= 300; 2 kHz at 7 uA needs about 4000 um2 of gate, about 10 pF on S (doc/sizing.rst) |
+| flicker corner of the nmos input | 43.7 | 43.3 | 42.5 | kHz | <= 2 | FAILS at tt, ss_cold, ff_hot (listed miss) | PSP puts the corner of these devices at 30 kHz or more at any size that keeps 1/beta <= 300; 2 kHz at 7 uA needs about 4000 um2 of gate, about 10 pF on S (doc/sizing.rst) |
 | flicker corner of the pmos input | 41.8 | 39.1 | 44.3 | kHz | <= 2 | FAILS at tt, ss_cold, ff_hot (listed miss) | as for the nmos input |
 | gain from S to the nmos input's drain | 1.49 | 1.53 | 1.49 |  |  |  | input gm over the cascode's gm + gmb + gds |
 | gain from S to the pmos input's drain | 0.96 | 0.951 | 0.974 |  |  |  | input gm over the cascode's gm + gmb + gds |
