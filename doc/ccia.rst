@@ -14,7 +14,7 @@ Schematic
      - notes
    * - divider
      - blocks/divider (XDIV)
-     - static flip-flops in sg13_hv devices on DVDD, drawn but not yet simulated through (see below)
+     - static flip-flops in sg13_hv devices on DVDD, l = 2 µm (see below)
    * - input choppers
      - blocks/chopper (XCHI1, XCHI2)
      - four transmission gates, NMOS w = 2 µm, PMOS w = 4 µm, PMOS wells on DVDD
@@ -48,23 +48,52 @@ S, M and R reach the rest of the circuit only through pseudo-resistors of 10¹³
 
 With 1 TΩ ideal returns in place of the pseudo-resistors, S settles 63 mV above Y. Some current of about 60 fA leaves S, and across 3·10¹³ Ω at tt it would move S far from Y's level in steady state. We have not found its source yet. It matters for the servo and the reset, not for a 6 ms bench that starts at the right level.
 
-The divider in simulation
--------------------------
+Starting S at 1.65 V on both sides is right only for an OTA without offset. In the 40 mismatch samples of the tone bench, channel 1's gain lies between 14.6 and 39.7 dB (median 27.0 dB), and only 2 samples keep it within the row. In sample 1, Y starts at 1.20 V and 2.47 V with S held at 1.65 V on both sides, so the OTA's own offset times its open-loop gain puts Y far outside the 0.2 V it may swing, and it stays there for the whole run (a rerun of that sample's analog deck with Y and S saved, kept out of the repository). The mismatch row therefore stays open: 3σ of (G1 − G2)/G1 is 7.4 % against 1.5 %. The power-on reset of the next issue joins S to Y during the reset (R15), which starts S at the OTA's own level.
 
-No transient of the divider finishes. Every run of benches/divider/divider.sp stops within a few clock edges after RSTN rises, with "Timestep too small" on the node nearest the clock input (``clkb``), and so does every tone run of the CCIA (signoff/pending). What was tried:
+Simulating the divider
+----------------------
 
-* flip-flops with transmission gates (blocks/divider, 228 devices), with clocked inverters, and fully static six-NAND flip-flops with no transmission gate (256 devices, a scratch netlist). All fail in the same way, always at the logic driven from CLK.
-* integration and tolerances: gear of order 1 and 2, xmu, trtol, reltol down to 1e-4, abstol, vntol, chgtol, rshunt, gmin up to 1e-9, the relaxed set suggested for the kit's transients, and another linear solver.
-* the clock: edges from 1 ns to 50 ns, a sine, a series resistor, and a four times stronger clock buffer.
-* 2 fF on every node of the divider, as a diagnosis only. The run then fails later (at 33 µs).
-* the models: gate and bulk resistance taken out of the model cards, and PSP103 rebuilt from the kit's Verilog-A with its induced-gate-noise network removed. Neither moves the failure.
+The kit's PSP103 build and ngspice 45 do not carry a fast latch through a clock edge. The first divider, with 0.4 µm and 0.45 µm devices, stopped with "Timestep too small" on its clock buffer at every maximum step we tried, down to 1 ns. tests/test_divider.py keeps one six-NAND toggle stage as the reproducer. The same stage with l = 2 µm runs, so the divider (blocks/divider) now has l = 2 µm on all 228 devices, with the same circuit and widths: six toggle stages with transmission-gate flip-flops, f2 resampled on CLK for the hold (f2 XOR its copy one CLK later, so the hold has no glitch), the output choppers' states retimed half a CLK period into the hold, and NOR pairs that keep the input choppers' switches from conducting together. At a 20 ns maximum step it counts right at all three corners: 250 µs take 83 s at tt, 84 s at ff_hot and 139 s at ss_cold on one thread, with f2 edges every 16.00 CLK periods, f1 edges every 32.00 and a hold of 0.99 CLK periods after every f2 edge. The hold opens the output choppers 6 ns after the input choppers move.
 
-Inverter chains of the same devices run at 640 kHz without trouble, and a single toggle stage alone passes at ss_cold and ff_hot and fails at tt. A maximum time step of 1 ns lets the divider run (12 µs at tt in 29 s on one thread), and 3 ns does not. Larger steps are accepted although they carry a latch across its decision, which suggests that the step control does not see the devices' own charges. At 1 ns a 6 ms run would take hours, so this is no way out. tests/test_divider.py keeps one six-NAND toggle stage (tests/cases/divider/toggle_stage.spice) as the reproducer: it toggles on every rising edge with a 1 ns step, and its run with a 1 µs step stops at a clock edge, a listed miss. The same stage with ngspice's built-in BSIM4 model in place of the kit's devices runs with the 1 µs step and toggles on every edge, which points at the kit's PSP103 build under ngspice rather than at the circuit. Device size matters: the same stage with l = 1 µm or 2 µm on every device, or with three times the width, runs 200 µs at every corner with the 1 µs step. A whole six-NAND divider with l = 2 µm (a scratch netlist, 256 devices) then runs 250 µs at every corner, with no two switches of a chopper on at once, the reset state right and a hold of 1.55 µs after each f2 edge, but its counter miscounts (f2 shows extra edges at ss_cold and ff_hot), and 250 µs take about 12,000 timepoints and 63,000 iterations. A 6 ms tone run with it would take about half an hour. A divider the benches can afford must therefore be both long-channel and far cheaper, or the plan must judge the analog rows with the divider modelled. The failure therefore lies in how ngspice and the OSDI build of PSP103 handle a regenerative latch flipping next to a clock edge. The next step is to take this reproducer to the simulator's and the kit's maintainers, or to find a divider whose time steps the bench can afford.
+A 6 ms run of the whole block at a 20 ns step would take well over ten minutes, and the 640 kHz clock alone sets most of the time points of a tone run. The tone and xtalk benches therefore simulate the block in two parts (benches/ccia/partition.py, a command bench of signoff/ccia.toml):
+
+* The divider part runs the divider cell of the netlist under test, loaded by the four choppers with their analog terminals at 1.65 V, from CLK and RSTN as the bench deck gives them, for 152 CLK periods after RSTN rises, with a 20 ns maximum step.
+* The period P of the outputs is read from two like edges of C1S and must be a whole number of CLK periods. The repeat starts in the middle of the first long edge-free stretch after the first edge (within 90 % of the longest, on a 0.5 ns grid). Every output edge after that start must come again P later within 2 ns, and every edge after the first P must have come P earlier, or the run fails.
+* The analog part runs the bench deck on the same netlist with the divider cell replaced by PWL sources that replay each output, each edge as its 10 %, 50 % and 90 % crossings on the 0.5 ns grid, repeated from the start with ngspice's r=. Their levels scale with v(DVDD). A replay in which both NMOS or both PMOS switches of one chopper side could conduct at once is refused. CLK is held still there, because nothing but the divider reads it.
+* The record is made once per corner, divider and bench clock, and shared by every run that needs it (build/partition, under a lock). A mismatch sample shares its corner's nominal record unless ``--own-divider`` is given. The f2_is_3f1 fault changes the divider cell, so its record is its own.
+
+The noise bench is a plain deck: RSTN is held low and the divider sits in its reset state at the operating point.
+
+With the divider in the netlist, the f2_is_3f1 fault (tests/faults/f2_is_3f1.patch, written by tests/faults/f2_is_3f1.py) adds a modulo-3 counter of f2 edges and clocks the last toggle stage from it. Its divider part gives f1 edges every 48.00 CLK periods, each on an f2 edge, and its period is 150 µs.
+
+What the split leaves out:
+
+* The divider's drivers are ideal sources in the analog part, so charge kicked back from the switches onto the drive lines does not load them. The divider part carries the switches' gate load, with the switch channels at 1.65 V instead of the signal.
+* Nets of the divider do not couple to nets of the analog path in the schematic. The extracted netlist will couple them, and the replay must then drive every divider net that has a coupling capacitor to the analog path. The cut also needs the extracted netlist to keep the divider as its own subcircuit, which a flat extraction does not.
+* The divider's own DVDD current is in no row, and the analog part's DVDD current is that of the switch gates only.
+* No run of the whole block with its own divider has been compared with the split yet (``partition.py --whole`` makes one, at a 20 ns step, outside CI). It is listed as open below.
 
 Run time
 --------
 
-With the divider replaced by ideal sources, one 6 ms tone run takes about 130 s on one thread. The kit's PSP103 costs about 3.6 µs per device per Newton iteration, and the divider's 228 devices would nearly quadruple the cost of every iteration. The clock edges already set the time step (about 21,000 points per millisecond), so a run with the divider would take at least 5 to 8 minutes if it converged at today's steps, and the long-channel divider that does converge needs about half an hour. The 43 tone runs of the specification would then take between 4 and 20 hours on one core, far beyond CI's 60 minutes on 2 cores. doc/ccia_ideal_divider.md gives the figures and run times of the design run with the ideal divider.
+doc/ccia_runtimes.md gives the time of every run of the last signoff run (``python3 benches/ccia/runtimes.py build/signoff/ccia/spec --out doc/ccia_runtimes.md``). The 40 mismatch samples of the tone bench take most of it.
+
+Corner crossings
+----------------
+
+doc/ccia_crossings.md gives the tone and xtalk rows at ss MOS with bcs passives and ff MOS with wcs passives, and at sf and fs MOS with typical passives, each at −40 °C and 85 °C (``python3 benches/ccia/crossings.py``, outside CI).
+
+The noise bench
+---------------
+
+benches/ccia/noise.sp runs ``.noise`` from each channel's differential input to its output at 10 kHz with RSTN held low, so every chopper passes straight through, and benches/ccia/noise.py prints ch1_nv and ch2_nv. The run is void when any of the 16 switch drives sits between 0.3 V and 3.0 V at the operating point, or when a drive is not at its phase-0 rail.
+
+* Every cap_cmim holds 55 mΩ in series, so S carries 21 branches of 18 S whose only way out is a pseudo-resistor of about 10⁻¹⁴ S, and Newton never settles. Noiseless 3 GΩ resistors across the six pseudo-resistors give S, M and R a DC path. Between 1 GΩ and 10 GΩ they move the figure by at most 0.03 nV/√Hz.
+* ngspice's fallback, an operating point by transient, left M near 0.35 V and gave 346 nV/√Hz. It is turned off, so a failed operating point fails the run.
+* At ss_cold the long-channel divider in reset leaves pivots below SPARSE's defaults, and every operating-point method failed, with the divider alone as well. pivtol = 10⁻³⁰ and pivrel = 10⁻⁶ let it converge at every corner, and the tt figure does not move (45.1157 nV/√Hz either way). KLU converges too, but ngspice runs no ``.noise`` with it.
+* signoff warns that a fully-on switch of another kit reads negative thermal noise. The kit's sg13_hv switches here do not: every chopper switch's noise is 4kT·R_on within 1 %, and no figure is negative or NaN.
+
+The figures are 45.12 nV/√Hz at tt, 39.97 at ss_cold and 50.08 at ff_hot, both channels (signoff run signoff/ccia.toml). tests/test_noise.py compares the tt figure with the OTA's input noise from doc/ota_table.md times the noise gain, plus the pseudo-resistors: 44.4 nV/√Hz by hand.
 
 Electrode offset
 ----------------

@@ -19,12 +19,12 @@ First review
      - Settling skew between the channels hides the Cin fault.
      - high
      - Both output choppers hold for one CLK period after every f2 edge. The residual systematic term is held within ±0.3 % at every corner.
-     - The design table (blocks/ccia/design_table.md) gives the settling loss after the hold and the systematic (G1 − G2)/G1 at every corner, 0.063 % at worst, and the OTA's measured τ gives 0.13 % at ss_cold (doc/ota_table.md). tests/test_sizing.py compares the settling term with a time-stepped first-order model with and without the hold, and fails when any budget of the design table fails. The rebuilt check of ``signoff run signoff/ccia.toml`` fails when the committed table is stale. Planned: the tone bench (mismatch_corners) on the schematic.
+     - The design table (blocks/ccia/design_table.md) gives the settling loss after the hold and the systematic (G1 − G2)/G1 at every corner, 0.063 % at worst, and the OTA's measured τ gives 0.13 % at ss_cold (doc/ota_table.md). tests/test_sizing.py compares the settling term with a time-stepped first-order model with and without the hold, and fails when any budget of the design table fails. The rebuilt check of ``signoff run signoff/ccia.toml`` fails when the committed table is stale. The tone bench with the drawn divider gives mismatch_corners between 0.005 % and 0.05 % on the schematic at every corner (``signoff run signoff/ccia.toml``), and the c3_halved fault turns gain_ch1 to 35.4 dB.
    * - R2
      - Meeting 0.3 % by bandwidth alone breaks the 30 µA row.
      - high
      - τ is sized only for the residual after the hold window, and the AVDD current is budgeted at ff_hot.
-     - The design table's AVDD current line, 24.8 µA at ff_hot, with the bias rising 34 % from tt, and the OTA's measured 24.4 µA at ff_hot in doc/ota_table.md (``make benches``). tests/test_sizing.py and tests/test_ota.py show that a figure just over 30 µA is flagged, and test_reference_against_the_bias_equation checks the bias current. Planned: supply_current on the tone bench of the whole CCIA.
+     - The design table's AVDD current line, 24.8 µA at ff_hot, with the bias rising 34 % from tt, and the OTA's measured 24.4 µA at ff_hot in doc/ota_table.md (``make benches``). tests/test_sizing.py and tests/test_ota.py show that a figure just over 30 µA is flagged, and test_reference_against_the_bias_equation checks the bias current. The tone bench of the whole CCIA gives supply_current between 18.5 µA (tt) and 24.1 µA (ff_hot) on the schematic (``signoff run signoff/ccia.toml``).
    * - R3
      - The bias_mirror_on_dvdd fault cannot fail the psrr row.
      - high
@@ -34,7 +34,7 @@ First review
      - CI cannot end in 60 minutes with eight benches at three corners.
      - high
      - Four transient benches (tone, xtalk, quiet, noise), one coherent window each, the Cin fault judged on mismatch_corners, and a run-time table.
-     - Partly: doc/ota_table.md gives each OTA bench's run time at every corner (13 s at most). With an ideal divider one 6 ms tone run of the CCIA schematic takes about 130 s on one thread (doc/ccia_ideal_divider.md), and with a transistor divider we estimate 5 to 30 minutes, so the 43 tone runs would not fit CI's 60 minutes on 2 cores (doc/ccia.rst). No tone run of the block with its own divider finishes yet. .ci/run prints its own run time.
+     - Partly: doc/ota_table.md gives each OTA bench's run time at every corner (13 s at most). The tone and xtalk benches run the long-channel divider once per corner and replay its outputs into the analog path with CLK held still (doc/ccia.rst). doc/ccia_runtimes.md gives every run's time: a tone run takes about 65 s at a corner and 75 s for a mismatch sample, an xtalk run about 31 s, a divider record 85 s to 140 s. .ci/run prints its own run time, and the closing note of issue 11 gives it on 2 cores. The quiet bench is not built yet.
    * - R5
      - The input pairs' Cgd would sit on the feedback path.
      - high
@@ -54,12 +54,12 @@ First review
      - The frozen-chopper noise bench has no defined phase.
      - high
      - An RSTN pin resets the divider to phase 0. The noise bench holds RSTN low and voids the run when a switch gate sits between 0.3 V and 3.0 V.
-     - Planned: the noise bench and its gate-voltage guard. Nothing runs yet.
+     - benches/ccia/noise.sp holds RSTN low and benches/ccia/noise.py voids the run when a drive sits between 0.3 V and 3.0 V or off its phase-0 rail. tests/test_noise.py shows drives just inside and just outside the band, a wrong phase and garbled outputs failing, and a bench run with one switch gate forced to 1.6 V failing. noise_ch1 and noise_ch2 are 45.12, 39.97 and 50.08 nV/√Hz at tt, ss_cold and ff_hot on the schematic (``signoff run signoff/ccia.toml``).
    * - R9
      - The f2 = 3·f1 patch can stay orthogonal.
      - medium
      - The patch gives f1 = f2/3 with 50 % duty and edges on f2 edges, and CLK is fixed at 640 kHz.
-     - Planned: tests/faults/f2_is_3f1.patch, run by signoff/ccia.toml. It stands in signoff/pending.
+     - tests/faults/f2_is_3f1.patch (written by tests/faults/f2_is_3f1.py) adds a modulo-3 counter of f2 edges to the drawn divider; its divider part gives f1 edges every 48 CLK periods on f2 edges. ``signoff run signoff/ccia.toml`` catches it: crosstalk is −9.47 dB to −9.48 dB at every corner against −71.5 dB to −73.9 dB on the clean copy. tests/test_divider.py checks that the patch is what its generator writes and applies to a copy.
    * - R10
      - A one-sided Cin patch moves the gain by only 1 %.
      - medium

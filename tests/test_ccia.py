@@ -47,46 +47,60 @@ def test_capacitors_are_repeated_units():
 
 # GAIN BY A SECOND METHOD
 
-TONE_RAW = ROOT / "build" / "signoff" / "ccia" / "spec" / "tone" / "tt" / "tone.raw"
+RUNS = ROOT / "build" / "signoff"
 
 
-@pytest.fixture(scope="module")
-def tone_traces(tmp_path_factory):
-    """The tt tone run that make signoff left, or a fresh one when it is missing or older than the netlist."""
+def bench_traces(bench):
+    """The tt run of a bench that make signoff left, or a fresh one when it is missing or older than the netlist."""
     import subprocess
     import sys
     sys.path.insert(0, str(ROOT / "benches"))
     import fft
-    raw = TONE_RAW
+    raw = RUNS / "ccia" / "spec" / bench / "tt" / "analog" / f"{bench}.raw"
     if not raw.exists() or raw.stat().st_mtime < NETLIST.stat().st_mtime:
         subprocess.run(["make", "-s", "netlists"], cwd=ROOT, check=True)
-        result = subprocess.run(["signoff", "sim", "signoff/ccia.toml", "tone", "--corner", "tt", "--schematic",
+        result = subprocess.run(["signoff", "sim", "signoff/ccia.toml", bench, "--corner", "tt", "--schematic",
                                  "--samples", "0"], cwd=ROOT, capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
-        runs = sorted((ROOT / "build" / "signoff").glob("ccia.sim.tone/spec/tone/tt/tone.raw"))
-        assert runs, result.stdout
-        raw = runs[0]
+        raw = RUNS / f"ccia.sim.{bench}" / "spec" / bench / "tt" / "analog" / f"{bench}.raw"
+        assert raw.exists(), result.stdout
     return fft, fft.read_raw(raw)
 
 
+@pytest.fixture(scope="module")
+def tone_traces():
+    return bench_traces("tone")
+
+
+@pytest.fixture(scope="module")
+def xtalk_traces():
+    return bench_traces("xtalk")
+
+
+def sine_fit(time, signal, tone, start=None, window=None):
+    """Amplitude of a sine at the tone, with an offset, fitted by least squares on a 1 us grid."""
+    if start is not None:
+        grid = np.arange(start, start + window, 1e-6)
+        time, signal = grid, np.interp(grid, time, signal)
+    basis = np.column_stack([np.sin(2 * math.pi * tone * time), np.cos(2 * math.pi * tone * time),
+                             np.ones_like(time)])
+    (a, b, _c), *_rest = np.linalg.lstsq(basis, signal, rcond=None)
+    return math.hypot(a, b)
+
+
 def sine_fit_gain(fft, traces, start, window, tone):
-    from scipy.optimize import curve_fit
     time = fft.trace(traces, "time")
-    chosen = (time >= start) & (time <= start + window)
-
-    def fitted(signal):
-        def model(t, a, b, c):
-            return a * np.sin(2 * math.pi * tone * t) + b * np.cos(2 * math.pi * tone * t) + c
-        (a, b, _c), _ = curve_fit(model, time[chosen], signal[chosen], p0=(1e-3, 0.0, 0.0))
-        return math.hypot(a, b)
-
     drive = fft.trace(traces, "v(in1p)") - fft.trace(traces, "v(in1n)")
-    return 20 * math.log10(fitted(fft.trace(traces, "v(lp1)")) / fitted(drive))
+    output = fft.trace(traces, "v(lp1)")
+    return 20 * math.log10(sine_fit(time, output, tone, start, window) / sine_fit(time, drive, tone, start, window))
 
 
-# A listed miss: no tone run of the block finishes yet, because its transient stops at the
-# divider's first clock edge after reset (doc/ccia.rst).
-@pytest.mark.xfail(reason="the CCIA's transient stops at the divider's first clock edge", strict=False)
+def test_sine_fit_reads_a_known_sine():
+    time = np.linspace(0, 2e-3, 4001)
+    signal = 3e-4 * np.sin(2 * math.pi * 500 * time + 0.7) + 0.2
+    assert sine_fit(time, signal, 500) == pytest.approx(3e-4, rel=1e-6)
+
+
 def test_gain_by_fft_against_a_sine_fit_and_the_bridge(tone_traces):
     fft, traces = tone_traces
     figures = fft.tone_figures(traces, 200.0, 5e-3, 1e-3)
@@ -96,32 +110,62 @@ def test_gain_by_fft_against_a_sine_fit_and_the_bridge(tone_traces):
     assert figures["gain_ch2_db"] == pytest.approx(40.0, abs=0.5)
 
 
+def test_crosstalk_by_fft_against_a_sine_fit(xtalk_traces):
+    """Channel 2's 500 Hz content over channel 1's, by a sine fit of each low-passed output over the window."""
+    fft, traces = xtalk_traces
+    figure = fft.xtalk_figures(traces, 500.0, 2e-3, 1e-3)["ch1_to_ch2_db"]
+    time = fft.trace(traces, "time")
+    leak = sine_fit(time, fft.trace(traces, "v(lp2)"), 500.0, 1e-3, 2e-3)
+    wanted = sine_fit(time, fft.trace(traces, "v(lp1)"), 500.0, 1e-3, 2e-3)
+    assert 20 * math.log10(leak / wanted) == pytest.approx(figure, abs=1.0)
+
+
 # RUN-TIME TABLE
 
-def write_log(folder, seconds, points=1000, iterations=3000, finished=True):
-    folder.mkdir(parents=True)
+def write_log(path, seconds, points=1000, iterations=3000, finished=True):
+    path.parent.mkdir(parents=True, exist_ok=True)
     lines = ["No. of Data Rows : 10"]
     if finished:
         lines += [f"Transient iterations = {iterations}", f"Transient timepoints = {points}",
                   f"Transient analysis time = {seconds}"]
-    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines) + "\n")
 
 
-def test_run_time_table_of_corners_and_samples(tmp_path):
+def load_runtimes():
     import importlib.util
     spec = importlib.util.spec_from_file_location("runtimes", ROOT / "benches" / "ccia" / "runtimes.py")
     runtimes = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(runtimes)
-    write_log(tmp_path / "tone" / "tt", 120.5, 90000, 300000)
+    return runtimes
+
+
+def test_run_time_table_of_corners_samples_and_parts(tmp_path):
+    runtimes = load_runtimes()
+    write_log(tmp_path / "tone" / "tt" / "analog" / "tone.log", 120.5, 90000, 300000)
+    write_log(tmp_path / "tone" / "tt" / "divider" / "divider.log", 85.2)
     for order, seconds in enumerate((140.0, 110.0, 130.0)):
-        write_log(tmp_path / "tone" / f"tt_sample_{order + 1}", seconds)
+        write_log(tmp_path / "tone" / f"tt_sample_{order + 1}" / "analog" / "tone.log", seconds)
+    (tmp_path / "noise" / "tt").mkdir(parents=True)
+    (tmp_path / "noise" / "tt" / "run.log").write_text("Total analysis time (seconds) = 4.41\n")
     text = runtimes.table(runtimes.collect(tmp_path), "here")
-    assert "| tone | tt | 120 | 90000 | 300000 |" in text
-    assert "| tone | 3 mismatch samples | 380 in all, 110 to 140 each |" in text
-    write_log(tmp_path / "tone" / "ff_hot", 1.0, finished=False)
-    with pytest.raises(runtimes.LogError, match="ff_hot/run.log has no transient time"):
+    assert "| tone | tt | 120 | 90000 | 300000 | 85 |" in text
+    assert "| tone | 3 mismatch samples | 380 in all, 110 to 140 each | | |  |" in text
+    assert "| noise | tt | 4.4 |  |  |  |" in text
+
+
+def test_run_time_table_fails_on_an_unfinished_or_missing_run(tmp_path):
+    runtimes = load_runtimes()
+    write_log(tmp_path / "tone" / "ff_hot" / "analog" / "tone.log", 1.0, finished=False)
+    with pytest.raises(runtimes.LogError, match="ff_hot/analog/tone.log has no transient time"):
         runtimes.collect(tmp_path)
-    with pytest.raises(runtimes.LogError, match="no run.log"):
+    (tmp_path / "b" / "noise" / "tt").mkdir(parents=True)
+    (tmp_path / "b" / "noise" / "tt" / "run.log").write_text("No. of Data Rows : 1\n")
+    with pytest.raises(runtimes.LogError, match="no total analysis time"):
+        runtimes.collect(tmp_path / "b")
+    (tmp_path / "c" / "xtalk" / "tt").mkdir(parents=True)
+    with pytest.raises(runtimes.LogError, match="neither analog/xtalk.log nor run.log"):
+        runtimes.collect(tmp_path / "c")
+    with pytest.raises(runtimes.LogError, match="no run under"):
         runtimes.collect(tmp_path / "none")
 
 

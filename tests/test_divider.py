@@ -59,3 +59,41 @@ def test_same_stage_with_long_devices_runs_with_the_benches_step(tmp_path):
     traces = spice.run(deck("60u", "1u").replace(str(STAGE), str(stage)), tmp_path / "long", "stage")
     q = np.real(traces["q0"]) > 1.65
     assert int(np.sum(q[1:] != q[:-1])) >= 30
+
+
+# THE DRAWN DIVIDER
+
+def test_divider_devices_are_long_channel():
+    text = (ROOT / "blocks" / "divider" / "divider.spice").read_text()
+    lengths = re.findall(r"^XM\S+ .* sg13_hv_[np]mos .*\bl=(\S+)", text, flags=re.M)
+    assert len(lengths) == 228
+    assert set(lengths) == {"2u"}
+
+
+# THE f2_is_3f1 FAULT
+
+def test_f2_is_3f1_patch_is_what_its_generator_writes():
+    import subprocess
+    import sys
+    done = subprocess.run([sys.executable, "tests/faults/f2_is_3f1.py", "--check"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_f2_is_3f1_patch_applies_to_a_copy_and_reclocks_stage_6(tmp_path):
+    import shutil
+    import subprocess
+    patch = ROOT / "tests" / "faults" / "f2_is_3f1.patch"
+    assert patch.read_text().startswith("This is a deliberate test bug")
+    copy = tmp_path / "blocks" / "divider"
+    copy.mkdir(parents=True)
+    shutil.copy(ROOT / "blocks" / "divider" / "divider.sch", copy)
+    done = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    text = (copy / "divider.sch").read_text()
+    stage6 = text[text.index("T {TOGGLE 6}"):text.index("T {F2 DELAYED BY ONE CLK}")]
+    assert "lab=Q5}" not in stage6 and stage6.count("lab=CA}") == 4 and stage6.count("lab=CAB}") == 4
+    names = re.findall(r"\{name=(M\w+) ", text)
+    assert len(names) == len(set(names)) == 228 + 2 * 20 + 4
+    labels = re.findall(r"\{name=(l\d+) ", text)
+    assert len(labels) == len(set(labels))

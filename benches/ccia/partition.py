@@ -1,0 +1,516 @@
+import argparse
+import fcntl
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(ROOT))
+
+import fft  # noqa: E402
+from konlay.sizing import spice  # noqa: E402
+
+CLOCK_STEP = 20e-9        # s, largest step at which the divider's latches keep their decisions
+EDGE_TOLERANCE = 2e-9     # s, between an edge and its repeat one period later
+LEVEL_ERROR = 10e-3       # V, of a replayed waveform against the recorded one
+GRID = 0.5e-9             # s, every replayed point lies on it
+SWITCH_OFF = 0.7          # V from mid-rail, beyond which a chopper switch is off
+GAP_SHARE = 0.9          # of the longest edge-free stretch, for the splice
+CHECKED_PERIODS = 16      # CLK periods of the repeat that must be compared
+FIRST_RUN = 152           # CLK periods after RSTN rises
+LONGEST_RUN = 512
+HANG = 1800               # s, only to stop a hung ngspice
+
+
+class PartitionError(RuntimeError):
+    pass
+
+
+# NETLIST
+
+def subcircuits(text):
+    """Every .subckt of a netlist: name to (ports, body lines)."""
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b[^\n]*\n?", text, flags=re.S | re.M | re.I):
+        name = match.group(1).lower()
+        if name in found:
+            raise PartitionError(f"the netlist defines subcircuit {name} twice")
+        ports = [port for port in match.group(2).split() if "=" not in port]
+        body = [line for line in match.group(3).splitlines() if line.strip() and not line.startswith("*")]
+        found[name] = (ports, body)
+    return found
+
+
+def instances(body):
+    """Instance lines of a subcircuit body as (name, nodes, cell), continuation lines joined."""
+    joined = []
+    for line in body:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    found = []
+    for line in joined:
+        if not line[:1].upper() == "X":
+            continue
+        words = [word for word in line.split() if "=" not in word]
+        found.append((words[0], words[1:-1], words[-1].lower()))
+    return found
+
+
+def split(cells, top="ccia", divider="divider"):
+    """The top's divider instance, its choppers, and the nets that only the divider reads."""
+    circuits = subcircuits(cells)
+    for name in (top, divider, "chopper"):
+        if name not in circuits:
+            raise PartitionError(f"the netlist has no subcircuit {name}")
+    ports, body = circuits[top]
+    placed = instances(body)
+    dividers = [item for item in placed if item[2] == divider]
+    if len(dividers) != 1:
+        raise PartitionError(f"{top} holds {len(dividers)} instances of {divider}, expected one")
+    inputs = dividers[0][1][:2]
+    for net in inputs:
+        readers = [name for name, nodes, _cell in placed if net in nodes]
+        if readers != [dividers[0][0]]:
+            raise PartitionError(f"{net} of {top} reaches {', '.join(readers)}, so it cannot be held still "
+                                 "outside the divider part")
+    choppers = [item for item in placed if item[2] == "chopper"]
+    if not choppers:
+        raise PartitionError(f"{top} holds no chopper for the divider to drive")
+    return circuits, dividers[0], choppers, ports
+
+
+def divider_part(cells):
+    """A subcircuit of the divider loaded by every chopper, with the choppers' signal pins at CM."""
+    circuits, (name, nodes, cell), choppers, _ports = split(cells)
+    chopper_ports = circuits["chopper"][0]
+    lines = [".subckt divider_part CLK RSTN DVDD VSS CM", f"{name} {' '.join(nodes)} {cell}"]
+    for chopper, pins, _cell in choppers:
+        held = ["CM" if port in ("AP", "AN", "BP", "BN") else net for port, net in zip(chopper_ports, pins)]
+        lines.append(f"{chopper} {' '.join(held)} chopper")
+    lines.append(".ends")
+    outputs = [net for net in nodes[2:] if net not in ("DVDD", "VSS")]
+    return "\n".join(lines) + "\n", nodes, outputs
+
+
+def replace_divider(cells, replay):
+    cut, count = re.subn(r"^\.subckt\s+divider\s.*?^\.ends\b[^\n]*\n?", "", cells, flags=re.S | re.M | re.I)
+    if count != 1:
+        raise PartitionError(f"the netlist holds {count} divider subcircuits, expected one")
+    return cut + replay
+
+
+# DECK
+
+def source(deck, name):
+    lines = [line for line in deck.splitlines() if line.split()[:1] and line.split()[0].lower() == name.lower()]
+    if len(lines) != 1:
+        raise PartitionError(f"the bench deck has {len(lines)} lines for source {name}, expected one")
+    return lines[0]
+
+
+def clock_period(line):
+    match = re.search(r"pulse\s*\(([^)]*)\)", line, flags=re.I)
+    if not match or len(match.group(1).split()) != 7:
+        raise PartitionError(f"CLK must be a pulse with seven values: {line}")
+    return spice_number(match.group(1).split()[6])
+
+
+def release_time(line):
+    match = re.search(r"pwl\s*\(([^)]*)\)", line, flags=re.I)
+    if not match:
+        raise PartitionError(f"RSTN must be a pwl rising once: {line}")
+    values = match.group(1).split()
+    if len(values) < 4 or len(values) % 2:
+        raise PartitionError(f"RSTN's pwl has an odd or short list: {line}")
+    times = [spice_number(value) for value in values[0::2]]
+    return times[-1]
+
+
+def spice_number(text):
+    from konlay import devices
+    text = text.strip("{}")
+    if re.fullmatch(r"[A-Za-z_]\w*", text):
+        return None
+    try:
+        return devices.parse_value(text)
+    except devices.DeviceError as error:
+        raise PartitionError(str(error)) from None
+
+
+# RUNS
+
+def spiceinit(folder, seed):
+    (folder / ".spiceinit").write_text(spice._spiceinit(seed))
+
+
+def ngspice(text, folder, name, seed):
+    """Runs one deck in its own folder on one thread and fails on any unusable result."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder, seed)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    started = time.perf_counter()
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=HANG, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired:
+        raise PartitionError(f"ngspice on {deck} ran past {HANG} s") from None
+    log.write_text(done.stdout + done.stderr)
+    seconds = time.perf_counter() - started
+    problems = spice.problems(done.stdout + done.stderr)
+    if done.returncode != 0 or problems:
+        detail = problems[0] if problems else f"exit code {done.returncode}"
+        raise PartitionError(f"ngspice failed on {deck}: {detail.strip()}")
+    return seconds
+
+
+def header_text():
+    path = os.environ.get("SIGNOFF_HEADER")
+    if not path or not Path(path).is_file():
+        raise PartitionError("SIGNOFF_HEADER names no file: run this under signoff")
+    return Path(path).read_text()
+
+
+def cells_text():
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not Path(path).is_file():
+        raise PartitionError("SIGNOFF_NETLIST names no file: run this under signoff")
+    return Path(path).read_text()
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDVDD") or os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise PartitionError("neither SIGNOFF_VDVDD nor SIGNOFF_VDD is set")
+    return float(value)
+
+
+# DIVIDER PART
+
+def divider_deck(header, cells, deck, stop, clock):
+    part, _nodes, outputs = divider_part(cells)
+    saved = " ".join(f"v(xpart.{net.lower()})" for net in outputs)
+    return "\n".join([
+        "* divider part", header, cells, part,
+        "Vdvdd dvdd 0 {vdvdd}", "Vcm cm 0 {vdd/2}",
+        source(deck, "Vclk"), source(deck, "Vrstn"),
+        "Xpart clk rstn dvdd 0 cm divider_part",
+        f".tran {clock / 100:.6g} {stop:.6g} 0 {CLOCK_STEP:.6g}",
+        ".control", "run", f"write divider.raw v(clk) v(dvdd) {saved}", "rusage traniter tranpoints trantime",
+        ".endc", ".end"]) + "\n", outputs
+
+
+def edges(time, values, level):
+    """Crossing times of a level, by linear interpolation, with +1 for rising and -1 for falling."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    found = []
+    for k in index:
+        fraction = (level - values[k]) / (values[k + 1] - values[k])
+        found.append((time[k] + fraction * (time[k + 1] - time[k]), 1 if above[k + 1] else -1))
+    return found
+
+
+def period(time, drives, clock, release, key="c1s"):
+    """The outputs' period, from two like edges of C1S, in whole CLK periods."""
+    level = float(np.mean(drives["dvdd"])) / 2
+    found = [item for item in edges(time, drives[key], level) if item[0] > release]
+    if not found:
+        return None
+    like = [edge for edge, sense in found if sense == found[0][1]]
+    if len(like) < 2:
+        return None
+    span = like[1] - like[0]
+    cycles = round(span / clock)
+    if cycles < 1 or abs(span - cycles * clock) > EDGE_TOLERANCE:
+        raise PartitionError(f"C1S repeats after {span * 1e6:.4f} us, not a whole number of CLK periods")
+    return cycles * clock
+
+
+def splice(time, drives, outputs, clock, release, length):
+    """The middle of the first long stretch without an output edge, after the first edge that follows RSTN.
+
+    The stretch from the release to the first edge is left out, so that the repeat starts in the
+    divider's steady cycle. A stretch counts as long within GAP_SHARE of the longest, and the
+    earliest long one is taken, so that the run needed for the repeat check stays short."""
+    level = float(np.mean(drives["dvdd"])) / 2
+    first = release + clock / 4
+    moves = sorted(edge for net in outputs for edge, _sense in edges(time, drives[net], level)
+                   if first <= edge <= first + length)
+    if not moves:
+        raise PartitionError("no output of the divider moves within one period after RSTN rises")
+    bounds = moves + [first + length]
+    gaps = [(later - earlier, earlier) for earlier, later in zip(bounds, bounds[1:])]
+    longest = max(width for width, _earlier in gaps)
+    width, earlier = next(gap for gap in gaps if gap[0] >= GAP_SHARE * longest)
+    return round((earlier + width / 2) / GRID) * GRID
+
+
+def check_repeats(time, drives, outputs, start, length):
+    """Every output edge after start must come again one period later, and the reverse."""
+    level = float(np.mean(drives["dvdd"])) / 2
+    end = time[-1]
+    if end < start + length:
+        raise PartitionError("the divider run is shorter than one period after its start")
+    for net in outputs:
+        found = [(edge, sense) for edge, sense in edges(time, drives[net], level) if edge >= start]
+        for edge, sense in found:
+            if edge + length <= end - EDGE_TOLERANCE:
+                if not any(abs(other - edge - length) <= EDGE_TOLERANCE and s == sense for other, s in found):
+                    raise PartitionError(f"{net.upper()}'s edge at {edge * 1e6:.4f} us does not come again "
+                                         f"{length * 1e6:.4f} us later")
+            if edge - length >= start + EDGE_TOLERANCE:
+                if not any(abs(edge - other - length) <= EDGE_TOLERANCE and s == sense for other, s in found):
+                    raise PartitionError(f"{net.upper()}'s edge at {edge * 1e6:.4f} us has no match "
+                                         f"{length * 1e6:.4f} us earlier")
+
+
+def plateaus(time, values, level):
+    """The settled low and high levels of a drive, as medians away from its edges."""
+    low, high = values[values < level], values[values >= level]
+    if not len(low) or not len(high):
+        return float(np.median(values)), float(np.median(values))
+    return float(np.median(low)), float(np.median(high))
+
+
+def crossing(time, values, target, around, rising, reach):
+    """The time nearest 'around', within 'reach', at which the drive passes 'target' in its edge's sense."""
+    window = (time >= around - reach) & (time <= around + reach)
+    if window.sum() < 2:
+        return around
+    found = [moment for moment, sense in edges(time[window], values[window], target) if (sense > 0) == rising]
+    return min(found, key=lambda moment: abs(moment - around)) if found else around
+
+
+def pwl(time, values, start, length, scale, reach=20e-9):
+    """PWL points of values/scale on the grid, from 0 to start + length, to repeat from start.
+
+    Each edge is kept as its 10 %, 50 % and 90 % crossings and every plateau as its settled level,
+    so the replay adds no time points between edges."""
+    end = start + length
+    low, high = plateaus(time, values, (values.max() + values.min()) / 2)
+    middle = (low + high) / 2
+    swing = high - low
+    opening, closing = np.interp([start, end], time, values)
+    if abs(opening - closing) > LEVEL_ERROR:
+        raise PartitionError(f"a drive is at {opening:.4f} V at the repeat's start and {closing:.4f} V at its end")
+    settled = high if opening >= middle else low
+    if swing > 0 and abs(opening - settled) > LEVEL_ERROR:
+        raise PartitionError(f"a drive is moving at the repeat's start ({opening:.4f} V)")
+    points = [(0.0, high if values[0] >= middle else low)]
+    if swing > 0:
+        for edge, sense in edges(time, values, middle):
+            if not 0 < edge < end:
+                continue
+            rising = sense > 0
+            first, last = (low, high) if rising else (high, low)
+            found = [(crossing(time, values, level, edge, rising, reach), level)
+                     for level in (first + 0.1 * (last - first), middle, first + 0.9 * (last - first))]
+            points += [(found[0][0] - GRID, first)] + found + [(found[-1][0] + GRID, last)]
+    points += [(start, settled), (end, settled)]
+    points.sort(key=lambda item: item[0])
+    moments, levels = [], []
+    for moment, level in points:
+        moment = round(moment / GRID) * GRID
+        if moments and moment <= moments[-1]:
+            if moment == moments[-1] and abs(moment - start) < GRID / 2:
+                levels[-1] = level
+            continue
+        moments.append(moment)
+        levels.append(level)
+    if not any(abs(moment - start) < GRID / 2 for moment in moments):
+        raise PartitionError("the repeat's start is off the replay grid")
+    return np.array(moments), np.array(levels) / scale
+
+
+def break_before_make(replays, choppers, ports, middle):
+    """Refuses a replay in which both switches of a chopper side could conduct at once."""
+    for name, pins, _cell in choppers:
+        nets = dict(zip(ports, pins))
+        times = np.unique(np.concatenate([replays[nets[key]][0] for key in ("S", "X", "SB", "XB")]))
+        level = {key: np.interp(times, *replays[nets[key]]) for key in ("S", "X", "SB", "XB")}
+        nmos = np.minimum(level["S"], level["X"]) > middle - SWITCH_OFF
+        pmos = np.maximum(level["SB"], level["XB"]) < middle + SWITCH_OFF
+        for kind, both in (("NMOS", nmos), ("PMOS", pmos)):
+            if np.any(both):
+                moment = times[np.argmax(both)]
+                raise PartitionError(f"both {kind} switches of {name} conduct at {moment * 1e6:.4f} us")
+
+
+def replay(ports, outputs, time, drives, start, length):
+    """A subcircuit in the divider's place that repeats its recorded outputs, scaled by DVDD."""
+    scale = float(np.mean(drives["dvdd"]))
+    lines = [f".subckt divider {' '.join(ports)}"]
+    found = {}
+    for net in outputs:
+        points, levels = pwl(time, drives[net.lower()], start, length, scale)
+        found[net] = (points, levels * scale)
+        pairs = [f"{t:.12g} {v:.6g}" for t, v in zip(points, levels)]
+        body = "\n".join("+ " + " ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
+        lines.append(f"Vreplay_{net} replay_{net} VSS pwl(\n{body} ) r={start:.12g}")
+        lines.append(f"Bdrive_{net} {net} VSS V = v(DVDD, VSS) * v(replay_{net})")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n", found
+
+
+def nominal(header):
+    """The header without mismatch: a sample's divider part is its corner's."""
+    lines = []
+    for line in header.splitlines():
+        if line.startswith("*") or re.match(r"\.options?\s+seed\s*=", line, flags=re.I):
+            continue
+        lines.append(re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", line, flags=re.I))
+    return "\n".join(lines) + "\n"
+
+
+def reachable(circuits, names):
+    """The named subcircuits and every one they instantiate, in a fixed order."""
+    found, waiting = [], list(names)
+    while waiting:
+        name = waiting.pop(0)
+        if name in found or name not in circuits:
+            continue
+        found.append(name)
+        waiting += [cell for _name, _nodes, cell in instances(circuits[name][1])]
+    return sorted(found)
+
+
+def record_key(header, cells, deck):
+    circuits = subcircuits(cells)
+    parts = [header, source(deck, "Vclk"), source(deck, "Vrstn"), Path(__file__).read_text()]
+    for name in reachable(circuits, ["divider", "chopper"]):
+        ports, body = circuits[name]
+        parts.append(" ".join([name] + ports) + "\n" + "\n".join(body))
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:20]
+
+
+def record_divider(header, cells, deck, folder, seed):
+    """Runs the divider part long enough to see its period and returns the replay subcircuit."""
+    clock = clock_period(source(deck, "Vclk"))
+    release = release_time(source(deck, "Vrstn"))
+    if clock is None or release is None:
+        raise PartitionError("CLK's period and RSTN's release must be numbers in the deck")
+    circuits, _divider, choppers, _ports = split(cells)
+    _part, _nodes, outputs = divider_part(cells)
+    names = [net.lower() for net in outputs]
+    cycles = FIRST_RUN
+    total = 0.0
+    while True:
+        stop = release + cycles * clock
+        text, _outputs = divider_deck(header, cells, deck, stop, clock)
+        total += ngspice(text, folder, "divider", seed)
+        traces = spice.read_raw(folder / "divider.raw")
+        drives = {name.replace("xpart.", ""): np.real(values) for name, values in traces.items()}
+        time = np.real(traces["time"])
+        length = period(time, drives, clock, release)
+        if length is not None:
+            start = splice(time, drives, names, clock, release, length)
+            if time[-1] >= start + length + CHECKED_PERIODS * clock:
+                break
+        if cycles >= LONGEST_RUN:
+            raise PartitionError(f"no period of the divider's outputs within {LONGEST_RUN} CLK periods")
+        cycles *= 2
+    check_repeats(time, drives, names, start, length)
+    text, replays = replay(circuits["divider"][0], outputs, time, drives, start, length)
+    break_before_make(replays, choppers, circuits["chopper"][0], float(np.mean(drives["dvdd"])) / 2)
+    return text, {"period_us": length * 1e6, "start_us": start * 1e6, "seconds": total}
+
+
+def cached_record(header, cells, deck, folder, seed, own_sample):
+    """The divider record of this corner and divider, made once and shared by every run that needs it."""
+    if not own_sample:
+        header = nominal(header)
+    store = ROOT / "build" / "partition"
+    store.mkdir(parents=True, exist_ok=True)
+    key = record_key(header, cells, deck)
+    path = store / f"{key}.spice"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            text = path.read_text()
+            note = "shared record"
+        else:
+            text, facts = record_divider(header, cells, deck, folder, seed)
+            path.write_text(text)
+            note = ", ".join(f"{name} {value:.4g}" for name, value in facts.items())
+    print(f"partition.py: divider record {key} ({note})", file=sys.stderr)
+    return text
+
+
+# ANALOG PART
+
+def analog_deck(header, cells, deck, replay_text):
+    title, _newline, body = deck.partition("\n")
+    clock = source(body, "Vclk")
+    name, plus, minus = clock.split()[:3]
+    body = body.replace(clock, f"{name} {plus} {minus} 0")
+    return "\n".join([title, header, replace_divider(cells, replay_text), body])
+
+
+def whole_deck(header, cells, deck):
+    """The bench on the whole block with its own divider, at the divider's step: a check of the split."""
+    title, _newline, body = deck.partition("\n")
+    lines = [line for line in body.splitlines() if line.lower().startswith(".tran")]
+    if len(lines) != 1 or len(lines[0].split()) != 5:
+        raise PartitionError("the bench deck needs one .tran line with step, stop, start and maximum step")
+    words = lines[0].split()
+    body = body.replace(lines[0], " ".join(words[:4] + [f"{CLOCK_STEP:.6g}"]))
+    return "\n".join([title, header, cells, body])
+
+
+BENCHES = {
+    "tone": ("tone.sp", "tone.raw", fft.tone_figures),
+    "xtalk": ("xtalk.sp", "xtalk.raw", fft.xtalk_figures),
+}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Runs a CCIA transient bench as a divider part and an analog part.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--tone", type=float, required=True, help="Hz")
+    parser.add_argument("--window", type=float, required=True, help="s")
+    parser.add_argument("--settle", type=float, required=True, help="s before the window")
+    parser.add_argument("--own-divider", action="store_true",
+                        help="simulate this sample's own divider instead of sharing its corner's record")
+    parser.add_argument("--whole", action="store_true",
+                        help="run the whole block with its divider in one simulation instead, to check the split")
+    options = parser.parse_args(arguments)
+    deck_name, raw_name, measure = BENCHES[options.bench]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    try:
+        header, cells = header_text(), cells_text()
+        deck = (HERE / deck_name).read_text()
+        analog = folder / ("whole" if options.whole else "analog")
+        if analog.exists():
+            shutil.rmtree(analog)
+        if options.whole:
+            text = whole_deck(header, cells, deck)
+        else:
+            replay_text = cached_record(header, cells, deck, folder / "divider", seed, options.own_divider)
+            text = analog_deck(header, cells, deck, replay_text)
+        analog_seconds = ngspice(text, analog, options.bench, seed)
+        figures = measure(fft.read_raw(analog / raw_name), options.tone, options.window, options.settle)
+    except (PartitionError, fft.FftError, spice.SpiceError, OSError) as error:
+        print(f"partition.py: {error}", file=sys.stderr)
+        return 1
+    print(f"partition.py: {analog.name} part {analog_seconds:.0f} s", file=sys.stderr)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

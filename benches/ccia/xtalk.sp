@@ -1,0 +1,38 @@
+* CCIA crosstalk bench: 4 mVpp at 500 Hz on channel 1, channel 2's inputs at the common mode
+* The divider is held in reset for 2 us, so the choppers start from phase 0. The first
+* millisecond lets the low-pass settle, and the FFT takes the 2 ms after it, one period
+* of the tone.
+* S, M and the middle of the Y to S path start at the common mode, as in the tone bench.
+
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {vdvdd}
+Vclk clk 0 pulse(0 {vdvdd} 0.78125u 5n 5n 0.77625u 1.5625u)
+Vrstn rstn 0 pwl(0 0 2u 0 2.005u {vdvdd})
+
+* INPUTS AT 1.65 V COMMON MODE
+Vin1p in1p 0 sin(1.65 1m 500)
+Vin1n in1n 0 sin(1.65 -1m 500)
+Vin2p in2p 0 1.65
+Vin2n in2n 0 1.65
+
+Xdut avdd dvdd 0 clk rstn in1p in1n in2p in2n out1p out1n out2p out2n ccia
+
+* LOADS AND LOW-PASS
+Cl1p out1p 0 0.2p
+Cl1n out1n 0 0.2p
+Cl2p out2p 0 0.2p
+Cl2n out2n 0 0.2p
+Alp1 %vd(out1p out1n) lp1 lowpass
+Alp2 %vd(out2p out2n) lp2 lowpass
+.model lowpass s_xfer(num_coeff=[1] den_coeff=[1 2.6131 3.4142 2.6131 1] denormalized_freq=12566)
+
+* The pseudo-resistors reach 1e15 Ohm at ss_cold, so gmin must stay far below them.
+.options gmin=1e-18 abstol=1e-15
+.ic v(xdut.sp)=1.65 v(xdut.sn)=1.65 v(xdut.mp)=1.65 v(xdut.mn)=1.65 v(xdut.rp)=1.65 v(xdut.rn)=1.65
+.tran 1u 3m 0 1u
+.control
+run
+write xtalk.raw v(in1p) v(in1n) v(in2p) v(in2n) v(lp1) v(lp2) i(vavdd)
+rusage traniter tranpoints trantime
+.endc
+.end

@@ -1,0 +1,231 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "ccia"))
+import partition  # noqa: E402
+
+CLOCK = 1.5625e-6
+RELEASE = 2.005e-6
+CASES = ROOT / "tests" / "cases" / "partition"
+
+
+def cells(extra=""):
+    return (CASES / "cells.spice").read_text() + extra
+
+
+def square(time, first, half, high=3.3, rise=2e-9):
+    """A square wave starting high, falling first at 'first', then every 'half'."""
+    phase = np.clip((time - first) / half, 0, None)
+    count = np.floor(phase)
+    level = np.where(time < first, high, np.where(count % 2 == 0, 0.0, high))
+    # finite edges so that the crossings interpolate
+    into = (time - first) - count * half
+    ramp = (into < rise) & (time >= first)
+    before = np.where(count % 2 == 0, high, 0.0)
+    return np.where(ramp, before + (level - before) * into / rise, level)
+
+
+def drives(period_cycles=64, end_cycles=200):
+    """A divider's record: C1S at the period, C2S at twice its rate, both from the first f2 edge."""
+    time = np.arange(0, RELEASE + end_cycles * CLOCK, 2.5e-9)
+    half = period_cycles * CLOCK / 2
+    first = RELEASE + 16 * CLOCK
+    values = {"dvdd": np.full_like(time, 3.3), "c1s": square(time, first, half),
+              "c2s": square(time, first, half / 2)}
+    return time, values
+
+
+# NETLIST
+
+def test_divider_part_loads_the_divider_with_every_chopper():
+    part, nodes, outputs = partition.divider_part(cells())
+    assert nodes[:2] == ["CLK", "RSTN"]
+    assert outputs == ["C1S", "C1SB", "C1X", "C1XB", "O1S", "O1SB", "O1X", "O1XB"]
+    assert "XDIV CLK RSTN C1S C1SB C1X C1XB O1S O1SB O1X O1XB DVDD VSS divider" in part
+    assert "XCHI1 CM CM CM CM C1S C1SB C1X C1XB DVDD VSS chopper" in part
+    assert "XCHO1 CM CM CM CM O1S O1SB O1X O1XB DVDD VSS chopper" in part
+
+
+def test_clock_reaching_the_analog_path_is_refused():
+    text = cells().replace("XCIN1 SP C1P cap_cmim", "XCIN1 SP CLK cap_cmim")
+    with pytest.raises(partition.PartitionError, match="CLK of ccia reaches"):
+        partition.divider_part(text)
+
+
+def test_netlist_without_one_divider_is_refused():
+    text = cells().replace("XDIV CLK RSTN", "XDIV2 CLK RSTN")
+    text = text.replace(" divider\n", " divider\nXDIV3 CLK RSTN C1S C1SB C1X C1XB O1S O1SB O1X O1XB DVDD VSS divider\n", 1)
+    with pytest.raises(partition.PartitionError, match="expected one"):
+        partition.divider_part(text)
+    with pytest.raises(partition.PartitionError, match="no subcircuit chopper"):
+        partition.divider_part(cells().replace(".subckt chopper", ".subckt switch"))
+
+
+def test_replay_takes_the_dividers_place():
+    text = partition.replace_divider(cells(), ".subckt divider A B\n.ends\n")
+    assert text.count(".subckt divider ") == 1
+    assert ".subckt divider A B" in text
+    with pytest.raises(partition.PartitionError, match="0 divider subcircuits"):
+        partition.replace_divider(text.replace(".subckt divider A B", ".subckt other A B"), "")
+
+
+# DECK
+
+def test_clock_period_and_release_are_read_from_the_deck():
+    deck = (ROOT / "benches" / "ccia" / "tone.sp").read_text()
+    assert partition.clock_period(partition.source(deck, "Vclk")) == pytest.approx(CLOCK)
+    assert partition.release_time(partition.source(deck, "Vrstn")) == pytest.approx(RELEASE)
+    with pytest.raises(partition.PartitionError, match="pulse with seven values"):
+        partition.clock_period("Vclk clk 0 pulse(0 3.3 0 1n 1n 1u)")
+    with pytest.raises(partition.PartitionError, match="expected one"):
+        partition.source(deck + "Vclk clk2 0 0\n", "Vclk")
+    with pytest.raises(partition.PartitionError, match="not a number"):
+        partition.clock_period("Vclk clk 0 pulse(0 3.3 0 1n 1n 1u 1.5x)")
+
+
+def test_analog_deck_holds_the_clock_still():
+    deck = (ROOT / "benches" / "ccia" / "tone.sp").read_text()
+    text = partition.analog_deck("* header", cells(), deck, ".subckt divider A B\n.ends\n")
+    assert "\nVclk clk 0 0\n" in text
+    assert "pulse" not in text.split("Vclk clk 0 0")[1].split("\n")[0]
+    assert text.splitlines()[0] == deck.splitlines()[0]
+
+
+# DIVIDER RECORD
+
+def test_period_is_read_from_two_like_edges_of_c1s():
+    time, values = drives()
+    assert partition.period(time, values, CLOCK, RELEASE) == pytest.approx(64 * CLOCK)
+
+
+def test_period_of_a_divide_by_three_and_a_run_too_short():
+    time, values = drives(period_cycles=96, end_cycles=104)
+    assert partition.period(time, values, CLOCK, RELEASE) is None
+    time, values = drives(period_cycles=96, end_cycles=208)
+    assert partition.period(time, values, CLOCK, RELEASE) == pytest.approx(96 * CLOCK)
+
+
+def test_period_off_the_clock_grid_is_refused():
+    time, values = drives()
+    shifted = values["c1s"].copy()
+    late = time > RELEASE + 70 * CLOCK
+    shifted[late] = np.interp(time[late] - 20e-9, time, values["c1s"])
+    values["c1s"] = shifted
+    with pytest.raises(partition.PartitionError, match="not a whole number of CLK periods"):
+        partition.period(time, values, CLOCK, RELEASE)
+
+
+def test_splice_lies_in_the_first_long_gap_after_the_first_edge():
+    # f2 edges every 16 CLK from 16 CLK after the release: the gap before the first edge is left out
+    time, values = drives()
+    start = partition.splice(time, values, ["c1s", "c2s"], CLOCK, RELEASE, 64 * CLOCK)
+    first = RELEASE + 16 * CLOCK
+    assert first < start < first + 16 * CLOCK
+    assert start == pytest.approx(first + 8 * CLOCK, abs=0.01 * CLOCK)
+    # the last gap, cut by the end of the first period, is a little longer and is not taken
+    values["c2s"] = np.where(time > first + 40 * CLOCK, values["c1s"], values["c2s"])
+    assert partition.splice(time, values, ["c1s", "c2s"], CLOCK, RELEASE, 64 * CLOCK) == pytest.approx(start)
+
+
+def test_splice_without_an_edge_fails():
+    time, values = drives()
+    flat = {"dvdd": values["dvdd"], "c1s": np.full_like(time, 3.3)}
+    with pytest.raises(partition.PartitionError, match="no output of the divider moves"):
+        partition.splice(time, flat, ["c1s"], CLOCK, RELEASE, 64 * CLOCK)
+
+
+def test_repeats_are_checked_both_ways():
+    time, values = drives()
+    start = partition.splice(time, values, ["c1s", "c2s"], CLOCK, RELEASE, 64 * CLOCK)
+    partition.check_repeats(time, values, ["c1s", "c2s"], start, 64 * CLOCK)
+    moved = values["c2s"].copy()
+    late = time > start + 64 * CLOCK
+    moved[late] = np.interp(time[late] - 30e-9, time, values["c2s"])
+    with pytest.raises(partition.PartitionError, match="C2S"):
+        partition.check_repeats(time, {**values, "c2s": moved}, ["c1s", "c2s"], start, 64 * CLOCK)
+    early = values["c2s"].copy()
+    first = (time > start) & (time < start + 20 * CLOCK)
+    early[first] = np.interp(time[first] - 30e-9, time, values["c2s"])
+    with pytest.raises(partition.PartitionError, match="C2S"):
+        partition.check_repeats(time, {**values, "c2s": early}, ["c1s", "c2s"], start, 64 * CLOCK)
+    extra = values["c2s"].copy()
+    glitch = (time > time[-1] - 10 * CLOCK) & (time < time[-1] - 9 * CLOCK)
+    extra[glitch] = 3.3 - extra[glitch]
+    with pytest.raises(partition.PartitionError, match="C2S.*has no match"):
+        partition.check_repeats(time, {**values, "c2s": extra}, ["c1s", "c2s"], start, 64 * CLOCK)
+
+
+def away_from_edges(moments, crossings, gap=5e-9):
+    distance = np.min(np.abs(moments[:, None] - np.array(crossings)[None, :]), axis=1)
+    return distance > gap
+
+
+def test_replay_keeps_levels_and_edge_times():
+    time, values = drives()
+    start = partition.splice(time, values, ["c1s", "c2s"], CLOCK, RELEASE, 64 * CLOCK)
+    points, levels = partition.pwl(time, values["c2s"], start, 64 * CLOCK, 3.3)
+    assert len(points) < 200
+    assert points[0] == 0 and start in points
+    recorded = [edge for edge, _sense in partition.edges(time, values["c2s"], 1.65) if edge < start + 64 * CLOCK]
+    replayed = [edge for edge, _sense in partition.edges(points, levels * 3.3, 1.65)]
+    assert len(replayed) == len(recorded)
+    assert np.max(np.abs(np.array(replayed) - recorded)) <= partition.GRID
+    inside = time < start + 64 * CLOCK
+    quiet = away_from_edges(time[inside], recorded)
+    error = np.abs(np.interp(time[inside], points, levels * 3.3) - values["c2s"][inside])[quiet]
+    assert error.max() <= partition.LEVEL_ERROR
+
+
+def test_replay_refuses_a_level_that_does_not_close():
+    time, values = drives()
+    values["c1s"] = np.where(time > RELEASE + 60 * CLOCK, 1.0, values["c1s"])
+    with pytest.raises(partition.PartitionError, match="at the repeat's start"):
+        partition.pwl(time, values["c1s"], RELEASE + CLOCK, 64 * CLOCK, 3.3)
+
+
+def test_replay_repeats_in_ngspice(tmp_path):
+    # a second simulation: ngspice's own pwl repeat against the recorded wave extended by hand
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    time, values = drives()
+    start = partition.splice(time, values, ["c2s"], CLOCK, RELEASE, 64 * CLOCK)
+    text, _found = partition.replay(["A", "C2S", "DVDD", "VSS"], ["C2S"], time, values, start, 64 * CLOCK)
+    deck = "\n".join(["* replay", text, "Vd dvdd 0 3.3", "X1 0 c2s dvdd 0 divider",
+                      f".tran 10n {start + 3 * 64 * CLOCK:.9g} 0 100n",
+                      ".control", "run", "wrdata replay.txt v(c2s)", ".endc", ".end"])
+    (tmp_path / "replay.sp").write_text(deck)
+    import subprocess
+    subprocess.run(["ngspice", "-b", "replay.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    data = np.loadtxt(tmp_path / "replay.txt")
+    later = data[:, 0] > start + 64 * CLOCK
+    moments, simulated = data[later, 0], data[later, 1]
+    folded = start + np.mod(moments - start, 64 * CLOCK)
+    recorded = [edge for edge, _sense in partition.edges(time, values["c2s"], 1.65)]
+    quiet = away_from_edges(folded, recorded)
+    assert np.max(np.abs(simulated[quiet] - np.interp(folded, time, values["c2s"])[quiet])) < 0.01
+    crossings = [edge for edge, _sense in partition.edges(moments, simulated, 1.65)]
+    assert len(crossings) >= 8
+    for edge in crossings:
+        folded_edge = start + np.mod(edge - start, 64 * CLOCK)
+        assert min(abs(folded_edge - other) for other in recorded) < 2 * partition.GRID
+
+
+def test_missing_signoff_files_fail(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(partition.PartitionError, match="SIGNOFF_HEADER"):
+        partition.header_text()
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/nonexistent/cells.spice")
+    with pytest.raises(partition.PartitionError, match="SIGNOFF_NETLIST"):
+        partition.cells_text()
+
+
+def test_main_fails_without_signoff(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert partition.main(["tone", "--tone", "200", "--window", "5e-3", "--settle", "1e-3"]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
