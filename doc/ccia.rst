@@ -57,7 +57,7 @@ The kit's PSP103 build and ngspice 45 do not carry a fast latch through a clock 
 
 A 6 ms run of the whole block at a 20 ns step would take well over ten minutes, and the 640 kHz clock alone sets most of the time points of a tone run. The tone and xtalk benches therefore simulate the block in two parts (benches/ccia/partition.py, a command bench of signoff/ccia.toml):
 
-* The divider part runs the divider cell of the netlist under test, loaded by the four choppers with their analog terminals at 1.65 V, from CLK and RSTN as the bench deck gives them, for 152 CLK periods after RSTN rises, with a 20 ns maximum step.
+* The divider part runs the divider cell of the netlist under test, loaded by the four choppers with their analog terminals at 1.65 V, from CLK and RSTN as the bench deck gives them, for 152 CLK periods after RSTN rises, with a 20 ns maximum step. At sf_cold its operating point failed by every method until SPARSE's pivot bounds were lowered (pivtol = 10⁻³⁰, pivrel = 10⁻⁶), as in the noise bench.
 * The period P of the outputs is read from two like edges of C1S and must be a whole number of CLK periods. The repeat starts in the middle of the first long edge-free stretch after the first edge (within 90 % of the longest, on a 0.5 ns grid). Every output edge after that start must come again P later within 2 ns, and every edge after the first P must have come P earlier, or the run fails.
 * The analog part runs the bench deck on the same netlist with the divider cell replaced by PWL sources that replay each output, each edge as its 10 %, 50 % and 90 % crossings on the 0.5 ns grid, repeated from the start with ngspice's r=. Their levels scale with v(DVDD). A replay in which both NMOS or both PMOS switches of one chopper side could conduct at once is refused. CLK is held still there, because nothing but the divider reads it.
 * The record is made once per corner, divider and bench clock, and shared by every run that needs it (build/partition, under a lock). A mismatch sample shares its corner's nominal record unless ``--own-divider`` is given. The f2_is_3f1 fault changes the divider cell, so its record is its own.
@@ -76,12 +76,22 @@ What the split leaves out:
 Run time
 --------
 
-doc/ccia_runtimes.md gives the time of every run of the last signoff run (``python3 benches/ccia/runtimes.py build/signoff/ccia/spec --out doc/ccia_runtimes.md``). The 40 mismatch samples of the tone bench take most of it.
+doc/ccia_runtimes.md gives the time of every ngspice run of ``signoff run signoff/ccia.toml`` in a clean-clone ``.ci/run`` of commit e2f3d8b on 2 cores (``taskset -c 0,1``), written by ``python3 benches/ccia/runtimes.py build/signoff/ccia/spec --out doc/ccia_runtimes.md``. That .ci/run took 2403 s in all: 1807 s for the specification's rows, 516 s for the faults and 46 s for the tests. The 40 mismatch samples of the tone bench take 2944 s of one thread, most of the total.
 
 Corner crossings
 ----------------
 
-doc/ccia_crossings.md gives the tone and xtalk rows at ss MOS with bcs passives and ff MOS with wcs passives, and at sf and fs MOS with typical passives, each at −40 °C and 85 °C (``python3 benches/ccia/crossings.py``, outside CI).
+doc/ccia_crossings.md gives the tone and xtalk rows at ss MOS with bcs passives and ff MOS with wcs passives, and at sf and fs MOS with typical passives, each at −40 °C and 85 °C (``python3 benches/ccia/crossings.py``, outside CI). Every binding row that these benches judge is met at every crossing: the gains lie between 39.72 dB and 39.77 dB, crosstalk between −66.8 dB and −70.7 dB, mismatch_corners within 0.063 % and the AVDD current at 24.2 µA at most (ss_bcs_hot). The first run of the table failed at sf_cold, where the divider part's operating point failed; the pivot bounds above mended it, and the run after that is the one in the table. Each crossing makes its own divider record.
+
+Crosstalk on the schematic
+--------------------------
+
+The crosstalk row is met with 7 dB or more to spare, but the figure is not settled to better than a few dB, and the stretch row (−80 dB) is missed everywhere:
+
+* With the ideal divider of benches/ccia/divider_ideal.inc the xtalk bench gives −102.9 dB at tt, and −101.5 dB with the hold delayed by 6 ns against the input choppers, so the 6 ns between the real divider's input and hold edges is not the cause.
+* With the replayed divider the figure at tt was −73.9 dB with the repeat spliced at 64.08 µs and −69.0 dB with it spliced at 39.09 µs, although the two records' edges agree within 0.5 ns. With reltol = 10⁻⁴ instead of the default 10⁻³ the same two decks give −69.9 dB and −67.3 dB. Channel 2's leak has the same phase in all four runs and in the ideal one.
+* The leak is therefore not yet explained. The candidates are a duty error of the real f1 and f2 (a leak of −70 dB needs a duty error of about 3·10⁻⁴, some 15 ns of a 50 µs half period) and the analog part's own accuracy at 0.1 mV of leak under 0.4 V of channel 1. A run of the whole block with its own divider at a 20 ns step is the check of the split; its result is in the closing note of issue 11 and listed as open until it is written here.
+
 
 The noise bench
 ---------------

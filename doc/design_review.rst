@@ -59,7 +59,7 @@ First review
      - The f2 = 3·f1 patch can stay orthogonal.
      - medium
      - The patch gives f1 = f2/3 with 50 % duty and edges on f2 edges, and CLK is fixed at 640 kHz.
-     - tests/faults/f2_is_3f1.patch (written by tests/faults/f2_is_3f1.py) adds a modulo-3 counter of f2 edges to the drawn divider; its divider part gives f1 edges every 48 CLK periods on f2 edges. ``signoff run signoff/ccia.toml`` catches it: crosstalk is −9.47 dB to −9.48 dB at every corner against −71.5 dB to −73.9 dB on the clean copy. tests/test_divider.py checks that the patch is what its generator writes and applies to a copy.
+     - tests/faults/f2_is_3f1.patch (written by tests/faults/f2_is_3f1.py) adds a modulo-3 counter of f2 edges to the drawn divider; its divider part gives f1 edges every 48 CLK periods on f2 edges. ``signoff run signoff/ccia.toml`` catches it: crosstalk is −9.47 dB to −9.48 dB at every corner against −68.4 dB to −69.6 dB on the clean copy. tests/test_divider.py checks that the patch is what its generator writes and applies to a copy.
    * - R10
      - A one-sided Cin patch moves the gain by only 1 %.
      - medium

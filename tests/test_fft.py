@@ -149,3 +149,10 @@ def test_leak_on_another_bin_is_not_crosstalk(tmp_path):
 def test_crosstalk_of_a_missing_raw_fails(tmp_path):
     with pytest.raises(fft.FftError, match="no raw file"):
         fft.xtalk_figures(fft.read_raw(tmp_path / "none.raw"), 500.0, 2e-3, 1e-3)
+
+
+def test_crosstalk_of_a_garbled_raw_fails(tmp_path):
+    garbled = tmp_path / "xtalk.raw"
+    garbled.write_bytes(b"Title: xtalk\nNo. Variables: 3\n\x00\x17 not a raw file")
+    with pytest.raises(fft.FftError):
+        fft.xtalk_figures(fft.read_raw(garbled), 500.0, 2e-3, 1e-3)

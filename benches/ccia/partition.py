@@ -29,6 +29,7 @@ CHECKED_PERIODS = 16      # CLK periods of the repeat that must be compared
 FIRST_RUN = 152           # CLK periods after RSTN rises
 LONGEST_RUN = 512
 HANG = 1800               # s, only to stop a hung ngspice
+WHOLE_HANG = 4 * 3600     # s, for the whole block at the divider's step, outside CI
 
 
 class PartitionError(RuntimeError):
@@ -154,7 +155,7 @@ def spiceinit(folder, seed):
     (folder / ".spiceinit").write_text(spice._spiceinit(seed))
 
 
-def ngspice(text, folder, name, seed):
+def ngspice(text, folder, name, seed, hang=HANG):
     """Runs one deck in its own folder on one thread and fails on any unusable result."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, seed)
@@ -164,9 +165,9 @@ def ngspice(text, folder, name, seed):
     started = time.perf_counter()
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=HANG, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                              timeout=hang, env={**os.environ, "OMP_NUM_THREADS": "1"})
     except subprocess.TimeoutExpired:
-        raise PartitionError(f"ngspice on {deck} ran past {HANG} s") from None
+        raise PartitionError(f"ngspice on {deck} ran past {hang} s") from None
     log.write_text(done.stdout + done.stderr)
     seconds = time.perf_counter() - started
     problems = spice.problems(done.stdout + done.stderr)
@@ -207,6 +208,9 @@ def divider_deck(header, cells, deck, stop, clock):
         "Vdvdd dvdd 0 {vdvdd}", "Vcm cm 0 {vdd/2}",
         source(deck, "Vclk"), source(deck, "Vrstn"),
         "Xpart clk rstn dvdd 0 cm divider_part",
+        # At sf_cold the long-channel devices in reset leave pivots below SPARSE's defaults, and
+        # every operating-point method fails; smaller bounds let it converge (doc/ccia.rst).
+        ".options pivtol=1e-30 pivrel=1e-6",
         f".tran {clock / 100:.6g} {stop:.6g} 0 {CLOCK_STEP:.6g}",
         ".control", "run", f"write divider.raw v(clk) v(dvdd) {saved}", "rusage traniter tranpoints trantime",
         ".endc", ".end"]) + "\n", outputs
@@ -501,7 +505,7 @@ def main(arguments=None):
         else:
             replay_text = cached_record(header, cells, deck, folder / "divider", seed, options.own_divider)
             text = analog_deck(header, cells, deck, replay_text)
-        analog_seconds = ngspice(text, analog, options.bench, seed)
+        analog_seconds = ngspice(text, analog, options.bench, seed, WHOLE_HANG if options.whole else HANG)
         figures = measure(fft.read_raw(analog / raw_name), options.tone, options.window, options.settle)
     except (PartitionError, fft.FftError, spice.SpiceError, OSError) as error:
         print(f"partition.py: {error}", file=sys.stderr)
