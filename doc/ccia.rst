@@ -48,7 +48,7 @@ S, M and R reach the rest of the circuit only through pseudo-resistors of 10¹³
 
 With 1 TΩ ideal returns in place of the pseudo-resistors, S settles 63 mV above Y. Some current of about 60 fA leaves S, and across 3·10¹³ Ω at tt it would move S far from Y's level in steady state. We have not found its source yet. It matters for the servo and the reset, not for a 6 ms bench that starts at the right level.
 
-Starting S at 1.65 V on both sides is right only for an OTA without offset. In the 40 mismatch samples of the tone bench, channel 1's gain lies between 14.6 and 39.7 dB (median 27.0 dB), and only 2 samples keep it within the row. In sample 1, Y starts at 1.20 V and 2.47 V with S held at 1.65 V on both sides, so the OTA's own offset times its open-loop gain puts Y far outside the 0.2 V it may swing, and it stays there for the whole run (a rerun of that sample's analog deck with Y and S saved, kept out of the repository). The mismatch row therefore stays open: 3σ of (G1 − G2)/G1 is 7.4 % against 1.5 %. The power-on reset of the next issue joins S to Y during the reset (R15), which starts S at the OTA's own level.
+Starting S at 1.65 V on both sides is right only for an OTA without offset. In the 40 mismatch samples of the tone bench, channel 1's gain lies between 14.6 and 39.7 dB (median 27.0 dB), and only 2 samples keep it within the row. In sample 1, Y starts at 1.20 V and 2.47 V with S held at 1.65 V on both sides, so the OTA's own offset times its open-loop gain puts Y far outside the 0.2 V it may swing, and it stays there for the whole run (a rerun of that sample's analog deck with Y and S saved, kept out of the repository). The mismatch row therefore stays open: 3σ of (G1 − G2)/G1 is 7.47 % against 1.5 % in the clean-clone .ci/run of commit e2f3d8b (7.41 % in an earlier local signoff run, whose samples gave the gains above). The power-on reset of the next issue joins S to Y during the reset (R15), which starts S at the OTA's own level.
 
 Simulating the divider
 ----------------------
@@ -81,7 +81,7 @@ doc/ccia_runtimes.md gives the time of every ngspice run of ``signoff run signof
 Corner crossings
 ----------------
 
-doc/ccia_crossings.md gives the tone and xtalk rows at ss MOS with bcs passives and ff MOS with wcs passives, and at sf and fs MOS with typical passives, each at −40 °C and 85 °C (``python3 benches/ccia/crossings.py``, outside CI). Every binding row that these benches judge is met at every crossing: the gains lie between 39.72 dB and 39.77 dB, crosstalk between −66.8 dB and −70.7 dB, mismatch_corners within 0.063 % and the AVDD current at 24.2 µA at most (ss_bcs_hot). The first run of the table failed at sf_cold, where the divider part's operating point failed; the pivot bounds above mended it, and the run after that is the one in the table. Each crossing makes its own divider record.
+doc/ccia_crossings.md gives the tone, xtalk and noise rows at ss MOS with bcs passives and ff MOS with wcs passives, and at sf and fs MOS with typical passives, each at −40 °C and 85 °C (``python3 benches/ccia/crossings.py``, outside CI). Every binding row that these benches judge is met at every crossing: the gains lie between 39.72 dB and 39.77 dB, noise between 37.6 and 52.6 nV/√Hz (the highest at ss_bcs_hot), crosstalk between −66.8 dB and −70.7 dB, mismatch_corners within 0.063 % and the AVDD current at 24.2 µA at most (ss_bcs_hot). The first run of the table failed at sf_cold, where the divider part's operating point failed; the pivot bounds above mended it, and the run after that is the one in the table. Each crossing makes its own divider record.
 
 Crosstalk on the schematic
 --------------------------

@@ -200,3 +200,33 @@ def test_design_run_saves_what_the_bench_writes():
     deck = load_ideal().deck("tt", Path("/nowhere/ccia.spice"))
     assert ".control" not in deck and ".save v(in1p) v(in1n) v(in2p) v(in2n) v(lp1) v(lp2) i(vavdd)" in deck
     assert ".include /nowhere/ccia.spice" in deck and ".lib cornerMOShv.lib mos_tt" in deck
+
+
+# CORNER CROSSINGS TABLE
+
+def load_crossings():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("crossings", ROOT / "benches" / "ccia" / "crossings.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_crossing_verdicts_just_inside_and_just_past_a_row():
+    crossings = load_crossings()
+    assert crossings.verdict(-60.1, None, -60) == "-60.1"
+    assert crossings.verdict(-59.9, None, -60) == "**-59.9**"
+    assert crossings.verdict(39.49, 39.5, 40.5) == "**39.49**"
+    assert crossings.verdict(40.51, 39.5, 40.5) == "**40.51**"
+    assert crossings.verdict(None, 39.5, 40.5) == "no figure"
+
+
+def test_crossing_table_marks_a_failed_run():
+    crossings = load_crossings()
+    results = {name: {bench: (bench, {}, "", 1.0) for bench in crossings.BENCHES} for name in crossings.CROSSINGS}
+    results["sf_cold"]["noise"] = ("noise", {}, "noise.py: a drive sits at 1.6 V", 1.0)
+    text = crossings.table(results, "here")
+    assert "- sf_cold, noise: noise.py: a drive sits at 1.6 V" in text
+    row = next(line for line in text.splitlines() if line.startswith("| noise_ch1"))
+    assert row.split("|")[6].strip() == "failed"
+    assert "no figure" in row
