@@ -71,7 +71,7 @@ What the split leaves out:
 * The divider's drivers are ideal sources in the analog part, so charge kicked back from the switches onto the drive lines does not load them. The divider part carries the switches' gate load, with the switch channels at 1.65 V instead of the signal.
 * Nets of the divider do not couple to nets of the analog path in the schematic. The extracted netlist will couple them, and the replay must then drive every divider net that has a coupling capacitor to the analog path. The cut also needs the extracted netlist to keep the divider as its own subcircuit, which a flat extraction does not.
 * The divider's own DVDD current is in no row, and the analog part's DVDD current is that of the switch gates only.
-* No run of the whole block with its own divider has been compared with the split yet (``partition.py --whole`` makes one, at a 20 ns step, outside CI). It is listed as open below.
+* One run of the whole block with its own divider has been compared with the split: the xtalk bench at tt (below). ``partition.py --whole`` makes such a run, at a 20 ns step, outside CI.
 
 Run time
 --------
@@ -86,11 +86,12 @@ doc/ccia_crossings.md gives the tone, xtalk and noise rows at ss MOS with bcs pa
 Crosstalk on the schematic
 --------------------------
 
-The crosstalk row is met with 7 dB or more to spare, but the figure is not settled to better than a few dB, and the stretch row (−80 dB) is missed everywhere:
+The crosstalk row is met with 7 dB or more to spare, but the split's figure is not settled to better than a few dB and is far above the whole block's, and the stretch row (−80 dB) is missed everywhere by it:
 
 * With the ideal divider of benches/ccia/divider_ideal.inc the xtalk bench gives −102.9 dB at tt, and −101.5 dB with the hold delayed by 6 ns against the input choppers, so the 6 ns between the real divider's input and hold edges is not the cause.
 * With the replayed divider the figure at tt was −73.9 dB with the repeat spliced at 64.08 µs and −69.0 dB with it spliced at 39.09 µs, although the two records' edges agree within 0.5 ns. With reltol = 10⁻⁴ instead of the default 10⁻³ the same two decks give −69.9 dB and −67.3 dB. Channel 2's leak has the same phase in all four runs and in the ideal one.
-* The leak is therefore not yet explained. The candidates are a duty error of the real f1 and f2 (a leak of −70 dB needs a duty error of about 3·10⁻⁴, some 15 ns of a 50 µs half period) and the analog part's own accuracy at 0.1 mV of leak under 0.4 V of channel 1. A run of the whole block with its own divider at a 20 ns step is the check of the split; its result is in the closing note of issue 11 and listed as open until it is written here.
+* The whole block with its own divider, in one run at a 20 ns step (``partition.py xtalk ... --whole`` at tt, 2269 s of transient on one thread, outside CI), gives −107.1 dB. The leak near −70 dB is therefore made by the split, not by the circuit, and the figure that signoff judges is pessimistic by more than 30 dB. The replayed drives are not the cause by their timing: in the analog part every edge of C1S, C2S and the four output drives repeats exactly every 100 µs over the window, 2.5 ns away from a 50 % duty at most, as in the divider part. What else differs (the drivers' output impedance and kick-back, CLK held still, the analog part's 1 µs maximum step against 20 ns) is not sorted out yet. Until it is, the crosstalk figures of the split are an upper bound, and crosstalk_stretch stays missed.
+* Channel 1's 500 Hz output in that whole run is 0.06 dB below the split's (0.1930 V against 0.1943 V). This is the only comparison of the split's gain with the whole block so far; a whole tone run would take about 80 minutes on one thread.
 
 
 The noise bench
