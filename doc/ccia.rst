@@ -81,17 +81,18 @@ doc/ccia_runtimes.md gives the time of every ngspice run of ``signoff run signof
 Corner crossings
 ----------------
 
-doc/ccia_crossings.md gives the tone, xtalk and noise rows at ss MOS with bcs passives and ff MOS with wcs passives, and at sf and fs MOS with typical passives, each at −40 °C and 85 °C (``python3 benches/ccia/crossings.py``, outside CI). Every binding row that these benches judge is met at every crossing: the gains lie between 39.72 dB and 39.77 dB, noise between 37.6 and 52.6 nV/√Hz (the highest at ss_bcs_hot), crosstalk between −66.8 dB and −70.7 dB, mismatch_corners within 0.063 % and the AVDD current at 24.2 µA at most (ss_bcs_hot). The first run of the table failed at sf_cold, where the divider part's operating point failed; the pivot bounds above mended it, and the run after that is the one in the table. Each crossing makes its own divider record.
+doc/ccia_crossings.md gives the tone, xtalk and noise rows at ss MOS with bcs passives and ff MOS with wcs passives, and at sf and fs MOS with typical passives, each at −40 °C and 85 °C (``python3 benches/ccia/crossings.py``, outside CI). Every binding row that these benches judge is met at every crossing: the gains lie between 39.72 dB and 39.77 dB, noise between 37.6 and 52.6 nV/√Hz (the highest at ss_bcs_hot), crosstalk between −92.1 dB and −97.9 dB (with the xtalk bench's 50 ns step, below), mismatch_corners within 0.063 % and the AVDD current at 24.2 µA at most (ss_bcs_hot). The first run of the table failed at sf_cold, where the divider part's operating point failed; the pivot bounds above mended it, and the run after that is the one in the table. Each crossing makes its own divider record.
 
 Crosstalk on the schematic
 --------------------------
 
-The crosstalk row is met with 7 dB or more to spare, but the split's figure is not settled to better than a few dB and is far above the whole block's, and the stretch row (−80 dB) is missed everywhere by it:
+The leak from channel 1 to channel 2 sits some 100 dB below channel 1's output, so the xtalk bench needs a short time step between the divider's edges. With CLK held still the analog part has no time points between those edges but its own, and with the bench's first maximum step of 1 µs its figure was an error of the simulation:
 
-* With the ideal divider of benches/ccia/divider_ideal.inc the xtalk bench gives −102.9 dB at tt, and −101.5 dB with the hold delayed by 6 ns against the input choppers, so the 6 ns between the real divider's input and hold edges is not the cause.
-* With the replayed divider the figure at tt was −73.9 dB with the repeat spliced at 64.08 µs and −69.0 dB with it spliced at 39.09 µs, although the two records' edges agree within 0.5 ns. With reltol = 10⁻⁴ instead of the default 10⁻³ the same two decks give −69.9 dB and −67.3 dB. Channel 2's leak has the same phase in all four runs and in the ideal one.
-* The whole block with its own divider, in one run at a 20 ns step (``partition.py xtalk ... --whole`` at tt, 2269 s of transient on one thread, outside CI), gives −107.1 dB. The leak near −70 dB is therefore made by the split, not by the circuit, and the figure that signoff judges is pessimistic by more than 30 dB. The replayed drives are not the cause by their timing: in the analog part every edge of C1S, C2S and the four output drives repeats exactly every 100 µs over the window, 2.5 ns away from a 50 % duty at most, as in the divider part. What else differs (the drivers' output impedance and kick-back, CLK held still, the analog part's 1 µs maximum step against 20 ns) is not sorted out yet. Until it is, the crosstalk figures of the split are an upper bound, and crosstalk_stretch stays missed.
-* Channel 1's 500 Hz output in that whole run is 0.06 dB below the split's (0.1930 V against 0.1943 V). This is the only comparison of the split's gain with the whole block so far; a whole tone run would take about 80 minutes on one thread.
+* With a 1 µs maximum step the split gave between −67 dB and −74 dB at tt, moving with the divider record's splice (−73.9 dB spliced at 64.08 µs, −69.0 dB at 39.09 µs, although the two records' edges agree within 0.5 ns) and with reltol (−69.9 dB and −67.3 dB at 10⁻⁴). The replayed edges repeat exactly every 100 µs over the window, 2.5 ns away from a 50 % duty at most.
+* The same analog deck (the record of the .ci/run of e2f3d8b) gives −85.9 dB with CLK running, which only adds time points, and −96.5 dB with a 50 ns maximum step.
+* The whole block with its own divider, in one run at a 20 ns step (``partition.py xtalk ... --whole`` at tt, 2269 s of transient on one thread, outside CI), gives −107.1 dB, and the ideal divider of benches/ccia/divider_ideal.inc gives −102.9 dB (−101.5 dB with the hold 6 ns late).
+
+benches/ccia/xtalk.sp therefore has a 50 ns maximum step, which takes an xtalk run from about 31 s to 87 s. With it the records of the .ci/run of e2f3d8b give −96.5 dB at tt, −94.8 dB at ss_cold and −103.0 dB at ff_hot. The remaining gap to the whole block (−96.5 dB against −107.1 dB at tt) is the split's and the step's; both meet the crosstalk row and its stretch row. Channel 1's 500 Hz output in the whole run is 0.06 dB below the split's with the 1 µs step (0.1930 V against 0.1943 V). The tone bench keeps its 1 µs step, because its rows are 0.25 dB wide or more and a 50 ns step would triple the 40 mismatch samples' time; no whole tone run has been made (about 80 minutes on one thread).
 
 
 The noise bench

@@ -34,7 +34,7 @@ First review
      - CI cannot end in 60 minutes with eight benches at three corners.
      - high
      - Four transient benches (tone, xtalk, quiet, noise), one coherent window each, the Cin fault judged on mismatch_corners, and a run-time table.
-     - Partly: doc/ota_table.md gives each OTA bench's run time at every corner (13 s at most). The tone and xtalk benches run the long-channel divider once per corner and replay its outputs into the analog path with CLK held still (doc/ccia.rst). doc/ccia_runtimes.md gives every run's time: a tone run takes about 65 s at a corner and 75 s for a mismatch sample, an xtalk run about 31 s, a divider record 85 s to 140 s. .ci/run prints its own run time, and the closing note of issue 11 gives it on 2 cores. The quiet bench is not built yet.
+     - Partly: doc/ota_table.md gives each OTA bench's run time at every corner (13 s at most). The tone and xtalk benches run the long-channel divider once per corner and replay its outputs into the analog path with CLK held still (doc/ccia.rst). doc/ccia_runtimes.md gives every run's time: a tone run takes about 65 s at a corner and 75 s for a mismatch sample, an xtalk run about 31 s with a 1 µs step and about 87 s with the 50 ns step it now has (doc/ccia.rst), a divider record 85 s to 140 s. .ci/run prints its own run time, and the closing note of issue 11 gives it on 2 cores. The quiet bench is not built yet.
    * - R5
      - The input pairs' Cgd would sit on the feedback path.
      - high
@@ -59,7 +59,7 @@ First review
      - The f2 = 3·f1 patch can stay orthogonal.
      - medium
      - The patch gives f1 = f2/3 with 50 % duty and edges on f2 edges, and CLK is fixed at 640 kHz.
-     - tests/faults/f2_is_3f1.patch (written by tests/faults/f2_is_3f1.py) adds a modulo-3 counter of f2 edges to the drawn divider; its divider part gives f1 edges every 48 CLK periods on f2 edges. ``signoff run signoff/ccia.toml`` catches it: crosstalk is −9.47 dB to −9.48 dB at every corner against −68.4 dB to −69.6 dB on the clean copy. tests/test_divider.py checks that the patch is what its generator writes and applies to a copy.
+     - tests/faults/f2_is_3f1.patch (written by tests/faults/f2_is_3f1.py) adds a modulo-3 counter of f2 edges to the drawn divider; its divider part gives f1 edges every 48 CLK periods on f2 edges. ``signoff run signoff/ccia.toml`` catches it: crosstalk is −9.47 dB to −9.48 dB at every corner against −94.8 dB to −103.0 dB on the clean copy with the xtalk bench's 50 ns step (doc/ccia.rst). tests/test_divider.py checks that the patch is what its generator writes and applies to a copy.
    * - R10
      - A one-sided Cin patch moves the gain by only 1 %.
      - medium

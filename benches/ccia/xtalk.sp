@@ -29,7 +29,10 @@ Alp2 %vd(out2p out2n) lp2 lowpass
 * The pseudo-resistors reach 1e15 Ohm at ss_cold, so gmin must stay far below them.
 .options gmin=1e-18 abstol=1e-15
 .ic v(xdut.sp)=1.65 v(xdut.sn)=1.65 v(xdut.mp)=1.65 v(xdut.mn)=1.65 v(xdut.rp)=1.65 v(xdut.rn)=1.65
-.tran 1u 3m 0 1u
+* The leak sits some 100 dB below channel 1, so the step must stay short between the divider's
+* edges: with a 1 us maximum step the analog part of the split read about -69 dB at tt, with
+* 50 ns -96.5 dB, and the whole block with its own divider at 20 ns gives -107.1 dB.
+.tran 1u 3m 0 50n
 .control
 run
 write xtalk.raw v(in1p) v(in1n) v(in2p) v(in2n) v(lp1) v(lp2) i(vavdd)

@@ -60,7 +60,7 @@ The OTA (blocks/ota/ota.sch) is a fully differential, cascoded current-reuse amp
 
 ## CCIA
 
-The CCIA's schematic (blocks/ccia/ccia.sch) holds the divider (long-channel static flip-flops), two input and two output choppers, Cin and the T-bridges as repeated 100 fF cap_cmim units, the OTA, and pseudo-resistors for the DC levels of S and M. `signoff run signoff/ccia.toml` runs three benches on it: tone (200 Hz) and xtalk (500 Hz on channel 1), each simulated as a divider part and an analog part that replays the divider's outputs (benches/ccia/partition.py), and noise (benches/ccia/noise.sp, `.noise` at 10 kHz with RSTN low). On the schematic, gain_ch1 and gain_ch2 (39.69 dB to 39.78 dB), noise_ch1 and noise_ch2 (39.97 to 50.08 nV/√Hz), crosstalk (−68.4 dB to −69.6 dB from the split, an upper bound: the whole block gives −107 dB at tt), mismatch_corners and supply_current (24.1 µA at ff_hot) are met at every corner, and the c3_halved and f2_is_3f1 faults are caught. The 40 mismatch samples miss their row, because the benches start S at 1.65 V and the OTA's own offset then holds Y out of its range. doc/ccia.rst describes the block and the split, doc/ccia_runtimes.md the run times and doc/ccia_crossings.md the corner crossings. With the divider replaced by ideal sources, `python3 benches/ccia/ideal_divider.py` gives the analog path's figures in doc/ccia_ideal_divider.md.
+The CCIA's schematic (blocks/ccia/ccia.sch) holds the divider (long-channel static flip-flops), two input and two output choppers, Cin and the T-bridges as repeated 100 fF cap_cmim units, the OTA, and pseudo-resistors for the DC levels of S and M. `signoff run signoff/ccia.toml` runs three benches on it: tone (200 Hz) and xtalk (500 Hz on channel 1), each simulated as a divider part and an analog part that replays the divider's outputs (benches/ccia/partition.py), and noise (benches/ccia/noise.sp, `.noise` at 10 kHz with RSTN low). On the schematic, gain_ch1 and gain_ch2 (39.69 dB to 39.78 dB), noise_ch1 and noise_ch2 (39.97 to 50.08 nV/√Hz), crosstalk (−94.8 dB to −103.0 dB; the whole block with its own divider gives −107 dB at tt), mismatch_corners and supply_current (24.1 µA at ff_hot) are met at every corner, and the c3_halved and f2_is_3f1 faults are caught. The 40 mismatch samples miss their row, because the benches start S at 1.65 V and the OTA's own offset then holds Y out of its range. doc/ccia.rst describes the block and the split, doc/ccia_runtimes.md the run times and doc/ccia_crossings.md the corner crossings. With the divider replaced by ideal sources, `python3 benches/ccia/ideal_divider.py` gives the analog path's figures in doc/ccia_ideal_divider.md.
 
 ## Cells
 
