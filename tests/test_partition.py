@@ -189,7 +189,7 @@ def test_replay_refuses_a_level_that_does_not_close():
 
 
 def test_replay_repeats_in_ngspice(tmp_path):
-    # a second simulation: ngspice's own pwl repeat against the recorded wave extended by hand
+    # a second simulation: ngspice's own pwl repeat against the recorded wave folded onto one period in numpy
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     time, values = drives()
