@@ -229,3 +229,84 @@ def test_main_fails_without_signoff(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert partition.main(["tone", "--tone", "200", "--window", "5e-3", "--settle", "1e-3"]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# POWER-ON RESET PART
+
+def por_cells():
+    return (CASES / "cells_por.spice").read_text()
+
+
+def test_pininfo_reads_continuation_lines_and_refuses_garbled_entries():
+    kinds = partition.pininfo(por_cells(), "ota")
+    assert kinds["VBP"] == "O" and kinds["INP"] == "I" and kinds["AVDD"] == "B"
+    with pytest.raises(partition.PartitionError, match="garbled"):
+        partition.pininfo(por_cells().replace("VBP:O", "VBP:Q"), "ota")
+    with pytest.raises(partition.PartitionError, match="no \\*.PININFO"):
+        partition.pininfo(cells(), "chopper")
+
+
+def test_por_part_holds_the_reset_its_bias_and_the_divider():
+    part, (name, _nodes, cell), outputs = partition.por_part(por_cells())
+    assert (name, cell) == ("XPOR", "por")
+    assert outputs == [("POR", "POR"), ("RST", "RST"), ("FSB", "FSB")]
+    assert "XOTA CM CM XOTA_OUTP XOTA_OUTN AVDD VSS VBP ota" in part
+    assert "XDIV CLK RSTN C1S" in part and "XCHI1" not in part and "XSUP" not in part
+
+
+def test_por_part_refuses_an_input_that_nothing_drives():
+    text = por_cells().replace("XOTA SP SN YP YN AVDD VSS VBP ota", "XOTA SP SN YP YN AVDD VSS VBX ota")
+    with pytest.raises(partition.PartitionError, match="drives VBP"):
+        partition.por_part(text)
+
+
+def test_a_top_without_a_reset_has_no_por_part():
+    assert partition.por_instance(cells()) is None
+    with pytest.raises(partition.PartitionError, match="2 instances of por"):
+        partition.por_instance(por_cells().replace("XSUP", "XPOR2 AVDD DVDD VSS VBP RSTN C1S POR RST FSB por\nXSUP"))
+
+
+def test_ic_terms_are_renamed_into_the_part_and_stripped_from_the_analog_deck():
+    deck = "* t\n.ic v(xdut.rp)=1.65 v(xdut.xpor.p)=0\n.tran 1u 1m\n"
+    assert partition.instance_terms(deck.splitlines()[1], "XPOR", "xpart") == ["v(xpart.xpor.p)=0"]
+    stripped = partition.strip_instance_terms(deck, "XPOR")
+    assert ".ic v(xdut.rp)=1.65" in stripped and "xpor" not in stripped
+    assert ".ic" not in partition.strip_instance_terms("* t\n.ic v(xdut.xpor.p)=0\n", "XPOR")
+
+
+def pulses(time, starts, width, high=3.3, rise=2e-9):
+    values = np.zeros_like(time)
+    for start in starts:
+        values = np.where((time >= start) & (time < start + width), high, values)
+    return values
+
+
+def test_reset_replay_keeps_its_edges_and_holds_its_last_level():
+    time = np.arange(0, 1e-3, 5e-9)
+    fast = pulses(time, [100e-6, 125e-6, 150e-6], 1.5625e-6)
+    points, levels = partition.pwl_once(time, fast, 3.3, 0.6e-3)
+    replayed = [edge for edge, _sense in partition.edges(points, levels * 3.3, 1.65)]
+    recorded = [edge for edge, _sense in partition.edges(time, fast, 1.65)]
+    assert len(replayed) == len(recorded) == 6
+    assert np.max(np.abs(np.array(replayed) - recorded)) <= partition.GRID
+    assert levels[-1] == 0 and points[-1] == pytest.approx(time[-1], abs=partition.GRID)
+    held = 3.3 - pulses(time, [0.0], 66e-6)
+    points, levels = partition.pwl_once(time, held, 3.3, 0.6e-3)
+    assert levels[0] == 0 and levels[-1] == 1
+
+
+def test_reset_replay_refuses_an_output_that_still_moves():
+    time = np.arange(0, 1e-3, 5e-9)
+    late = pulses(time, [100e-6, 700e-6], 1.5625e-6)
+    with pytest.raises(partition.PartitionError, match="still moves at 700"):
+        partition.pwl_once(time, late, 3.3, 0.6e-3)
+
+
+def test_analog_deck_replaces_the_reset_by_its_replay():
+    deck = ("* t\nVclk clk 0 pulse(0 3.3 0.78125u 5n 5n 0.77625u 1.5625u)\n"
+            ".ic v(xdut.xpor.p)=0 v(xdut.rp)=1.65\n.tran 1u 1m\n")
+    text = partition.analog_deck("* header", por_cells(), deck, ".subckt divider A\n.ends\n",
+                                 ".subckt por A\nVreplay_POR POR VSS 0\n.ends\n")
+    assert text.count(".subckt por ") == 1 and "Vreplay_POR" in text
+    assert "xpor" not in text.split(".subckt")[0] + text.split(".ends")[-1]
+    assert "Vclk clk 0 0" in text

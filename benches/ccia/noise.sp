@@ -42,6 +42,14 @@ Rbmsn xdut.mn xdut.sn 3e9 noisy=0
 .nodeset v(xdut.o2s)=3.3 v(xdut.o2sb)=0 v(xdut.o2x)=0 v(xdut.o2xb)=3.3
 .nodeset v(xdut.sp)=1.65 v(xdut.sn)=1.65 v(xdut.mp)=1.65 v(xdut.mn)=1.65
 .nodeset v(xdut.rp)=1.65 v(xdut.rn)=1.65 v(xdut.yp)=1.65 v(xdut.yn)=1.65
+* The servos' bias runs at picoamperes and their integrators meet the outputs through slow
+* resistors of some 5e12 Ohm, so every one of these nodes needs a start for the operating point.
+.nodeset v(xdut.rg)=2.25 v(xdut.vcml)=1.65 v(xdut.xservobias.pb)=3.0 v(xdut.xservobias.nb)=0.5 v(xdut.xservobias.rf)=2.15
+.nodeset v(out1p)=1.65 v(out1n)=1.65 v(out2p)=1.65 v(out2n)=1.65
+.nodeset v(xdut.xservo1.oa)=1.65 v(xdut.xservo1.ob)=1.65 v(xdut.xservo1.cmx)=1.65 v(xdut.xservo1.tl)=2.55
+.nodeset v(xdut.xservo1.vgp)=1.65 v(xdut.xservo1.vgn)=1.65 v(xdut.xservo1.hp)=1.65 v(xdut.xservo1.hn)=1.65
+.nodeset v(xdut.xservo2.oa)=1.65 v(xdut.xservo2.ob)=1.65 v(xdut.xservo2.cmx)=1.65 v(xdut.xservo2.tl)=2.55
+.nodeset v(xdut.xservo2.vgp)=1.65 v(xdut.xservo2.vgn)=1.65 v(xdut.xservo2.hp)=1.65 v(xdut.xservo2.hn)=1.65
 
 * The pseudo-resistors reach 1e14 Ohm, so gmin must stay far below them. At ss_cold the
 * divider's long-channel devices in reset leave pivots far below SPARSE's defaults (pivtol

@@ -1,6 +1,7 @@
 import argparse
 import fcntl
 import hashlib
+import math
 import os
 import re
 import shutil
@@ -22,12 +23,14 @@ from konlay.sizing import spice  # noqa: E402
 CLOCK_STEP = 20e-9        # s, largest step at which the divider's latches keep their decisions
 EDGE_TOLERANCE = 2e-9     # s, between an edge and its repeat one period later
 LEVEL_ERROR = 10e-3       # V, of a replayed waveform against the recorded one
-GRID = 0.5e-9             # s, every replayed point lies on it
+GRID = 5e-9               # s, every replayed point lies on it; a coarser grid merges breakpoints
 SWITCH_OFF = 0.7          # V from mid-rail, beyond which a chopper switch is off
 GAP_SHARE = 0.9          # of the longest edge-free stretch, for the splice
 CHECKED_PERIODS = 16      # CLK periods of the repeat that must be compared
 FIRST_RUN = 152           # CLK periods after RSTN rises
 LONGEST_RUN = 512
+POR_RUN = 0.85e-3         # s, of the power-on reset part, whose reset and fast-settling window end far sooner
+QUIET_SHARE = 0.4         # of the power-on reset part's run, at its end, in which no output may move
 HANG = 1800               # s, only to stop a hung ngspice
 WHOLE_HANG = 4 * 3600     # s, for the whole block at the divider's step, outside CI
 
@@ -69,7 +72,8 @@ def instances(body):
 
 
 def split(cells, top="ccia", divider="divider"):
-    """The top's divider instance, its choppers, and the nets that only the divider reads."""
+    """The top's divider instance and its choppers. CLK must reach the divider alone, because the
+    analog part holds it still; RSTN also resets the servos and stays a source in both parts."""
     circuits = subcircuits(cells)
     for name in (top, divider, "chopper"):
         if name not in circuits:
@@ -79,8 +83,7 @@ def split(cells, top="ccia", divider="divider"):
     dividers = [item for item in placed if item[2] == divider]
     if len(dividers) != 1:
         raise PartitionError(f"{top} holds {len(dividers)} instances of {divider}, expected one")
-    inputs = dividers[0][1][:2]
-    for net in inputs:
+    for net in dividers[0][1][:1]:
         readers = [name for name, nodes, _cell in placed if net in nodes]
         if readers != [dividers[0][0]]:
             raise PartitionError(f"{net} of {top} reaches {', '.join(readers)}, so it cannot be held still "
@@ -104,11 +107,99 @@ def divider_part(cells):
     return "\n".join(lines) + "\n", nodes, outputs
 
 
-def replace_divider(cells, replay):
-    cut, count = re.subn(r"^\.subckt\s+divider\s.*?^\.ends\b[^\n]*\n?", "", cells, flags=re.S | re.M | re.I)
+def replace_divider(cells, replay, name="divider"):
+    cut, count = re.subn(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", "", cells, flags=re.S | re.M | re.I)
     if count != 1:
-        raise PartitionError(f"the netlist holds {count} divider subcircuits, expected one")
+        raise PartitionError(f"the netlist holds {count} {name} subcircuits, expected one")
     return cut + replay
+
+
+def pininfo(cells, name):
+    """Port directions of a subcircuit from xschem's *.PININFO lines: I, O or B by port."""
+    match = re.search(rf"^\.subckt\s+{name}\s[^\n]*\n((?:\*\.PININFO[^\n]*\n|\*\+[^\n]*\n)+)", cells,
+                      flags=re.M | re.I)
+    if not match:
+        raise PartitionError(f"subcircuit {name} has no *.PININFO line")
+    found = {}
+    for word in match.group(1).replace("*.PININFO", " ").replace("*+", " ").split():
+        port, _colon, kind = word.partition(":")
+        if kind not in ("I", "O", "B"):
+            raise PartitionError(f"subcircuit {name} has a garbled *.PININFO entry {word}")
+        found[port] = kind
+    return found
+
+
+def por_instance(cells, top="ccia", cell="por"):
+    """The top's power-on reset instance, or None where the top has none."""
+    circuits = subcircuits(cells)
+    if top not in circuits:
+        raise PartitionError(f"the netlist has no subcircuit {top}")
+    found = [item for item in instances(circuits[top][1]) if item[2] == cell]
+    if len(found) > 1:
+        raise PartitionError(f"{top} holds {len(found)} instances of {cell}, expected one at most")
+    return found[0] if found else None
+
+
+def por_part(cells, top="ccia"):
+    """A subcircuit of the power-on reset, the replayed divider and every cell that drives one of the
+    reset's other inputs (the OTA for its bias), whose remaining inputs sit at CM.
+
+    Returns the subcircuit, the reset's instance and its output nets."""
+    circuits, divider, _choppers, _ports = split(cells, top)
+    name, nodes, cell = por_instance(cells, top)
+    kinds = pininfo(cells, cell)
+    ports = circuits[cell][0]
+    if len(ports) != len(nodes):
+        raise PartitionError(f"{name} has {len(nodes)} nets for the {len(ports)} ports of {cell}")
+    divider_outputs = set(divider[1][2:])
+    supplies = {"AVDD", "DVDD", "VSS"}
+    wanted = {net for port, net in zip(ports, nodes)
+              if kinds[port] == "I" and net not in divider_outputs and net not in ("CLK", "RSTN")}
+    lines = [f".subckt por_part AVDD DVDD VSS CLK RSTN CM", f"{divider[0]} {' '.join(divider[1])} divider",
+             f"{name} {' '.join(nodes)} {cell}"]
+    for other, pins, kind in instances(circuits[top][1]):
+        if kind not in circuits or kind in ("divider", cell):
+            continue
+        other_ports = circuits[kind][0]
+        other_kinds = pininfo(cells, kind)
+        driven = {net for port, net in zip(other_ports, pins) if other_kinds.get(port) == "O"}
+        if not driven & wanted:
+            continue
+        held = []
+        for port, net in zip(other_ports, pins):
+            if net in supplies or net in wanted:
+                held.append(net)
+            elif other_kinds.get(port) == "O":
+                held.append(f"{other}_{port}")
+            else:
+                held.append("CM")
+        lines.append(f"{other} {' '.join(held)} {kind}")
+        wanted -= driven
+    if wanted:
+        raise PartitionError(f"nothing in {top} drives {', '.join(sorted(wanted))} of {name}")
+    lines.append(".ends")
+    outputs = [(port, net) for port, net in zip(ports, nodes) if kinds[port] == "O"]
+    return "\n".join(lines) + "\n", (name, nodes, cell), outputs
+
+
+def instance_terms(line, instance, prefix):
+    """The .ic or .nodeset terms of a deck line that name nodes inside one instance of the DUT, renamed."""
+    terms = re.findall(r"v\(\s*xdut\.([^)\s]+)\s*\)\s*=\s*(\S+)", line, flags=re.I)
+    return [f"v({prefix}.{node.lower()})={value}" for node, value in terms
+            if node.lower().startswith(instance.lower() + ".")]
+
+
+def strip_instance_terms(deck, instance):
+    """The deck without .ic terms inside an instance that the analog part replaces by a replay."""
+    pattern = rf"\s*v\(\s*xdut\.{re.escape(instance.lower())}\.[^)]*\)\s*=\s*\S+"
+    lines = []
+    for line in deck.splitlines():
+        if line.lower().startswith(".ic"):
+            line = re.sub(pattern, "", line, flags=re.I)
+            if not line.strip()[3:].strip():
+                continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 # DECK
@@ -301,8 +392,9 @@ def crossing(time, values, target, around, rising, reach):
 def pwl(time, values, start, length, scale, reach=20e-9):
     """PWL points of values/scale on the grid, from 0 to start + length, to repeat from start.
 
-    Each edge is kept as its 10 %, 50 % and 90 % crossings and every plateau as its settled level,
-    so the replay adds no time points between edges."""
+    Each edge becomes one straight ramp through its 50 % crossing, as steep as the recorded edge
+    between 10 % and 90 %, and every plateau its settled level. Every PWL point is a breakpoint at
+    which ngspice shortens its step, so two points an edge keep the analog part fast."""
     end = start + length
     low, high = plateaus(time, values, (values.max() + values.min()) / 2)
     middle = (low + high) / 2
@@ -315,26 +407,60 @@ def pwl(time, values, start, length, scale, reach=20e-9):
         raise PartitionError(f"a drive is moving at the repeat's start ({opening:.4f} V)")
     points = [(0.0, high if values[0] >= middle else low)]
     if swing > 0:
-        for edge, sense in edges(time, values, middle):
-            if not 0 < edge < end:
-                continue
-            rising = sense > 0
-            first, last = (low, high) if rising else (high, low)
-            found = [(crossing(time, values, level, edge, rising, reach), level)
-                     for level in (first + 0.1 * (last - first), middle, first + 0.9 * (last - first))]
-            points += [(found[0][0] - GRID, first)] + found + [(found[-1][0] + GRID, last)]
+        points += ramps(time, values, low, high, end, reach)
     points += [(start, settled), (end, settled)]
+    return on_grid(points, start, scale)
+
+
+def ramps(time, values, low, high, end, reach):
+    """Two points for every edge before end: a straight ramp through its 50 % crossing, as steep as the
+    recorded edge between 10 % and 90 %."""
+    middle = (low + high) / 2
+    points = []
+    for edge, sense in edges(time, values, middle):
+        if not 0 < edge < end:
+            continue
+        rising = sense > 0
+        first, last = (low, high) if rising else (high, low)
+        early, half, late = (crossing(time, values, level, edge, rising, reach)
+                             for level in (first + 0.1 * (last - first), middle, first + 0.9 * (last - first)))
+        ramp = (late - early) / 0.8
+        opening = math.floor((half - ramp / 2) / GRID + 1e-9) * GRID
+        closing = max(math.ceil((half + ramp / 2) / GRID - 1e-9), round(opening / GRID) + 1) * GRID
+        points += [(opening, first), (closing, last)]
+    return points
+
+
+def pwl_once(time, values, scale, quiet, reach=20e-9):
+    """PWL points of values/scale on the grid for a waveform that settles and holds its last level.
+
+    No edge may fall after 'quiet', so that the replay can hold its last level for ever."""
+    low, high = plateaus(time, values, (values.max() + values.min()) / 2)
+    middle = (low + high) / 2
+    points = [(0.0, high if values[0] >= middle else low)]
+    if high > low:
+        late = [edge for edge, _sense in edges(time, values, middle) if edge > quiet]
+        if late:
+            raise PartitionError(f"an output of the power-on reset still moves at {late[0] * 1e6:.2f} us")
+        points += ramps(time, values, low, high, time[-1], reach)
+    final = high if values[-1] >= middle else low
+    points.append((time[-1], final))
+    return on_grid(points, None, scale)
+
+
+def on_grid(points, start, scale):
+    """Points sorted and rounded to the grid, later duplicates of a moment dropped."""
     points.sort(key=lambda item: item[0])
     moments, levels = [], []
     for moment, level in points:
         moment = round(moment / GRID) * GRID
         if moments and moment <= moments[-1]:
-            if moment == moments[-1] and abs(moment - start) < GRID / 2:
+            if start is not None and moment == moments[-1] and abs(moment - start) < GRID / 2:
                 levels[-1] = level
             continue
         moments.append(moment)
         levels.append(level)
-    if not any(abs(moment - start) < GRID / 2 for moment in moments):
+    if start is not None and not any(abs(moment - start) < GRID / 2 for moment in moments):
         raise PartitionError("the repeat's start is off the replay grid")
     return np.array(moments), np.array(levels) / scale
 
@@ -453,14 +579,94 @@ def cached_record(header, cells, deck, folder, seed, own_sample):
     return text
 
 
+# POWER-ON RESET PART
+
+def ic_terms(deck, instance, prefix):
+    return [term for line in deck.splitlines() if line.lower().startswith(".ic")
+            for term in instance_terms(line, instance, prefix)]
+
+
+def por_deck(header, cells, deck, divider_replay):
+    part, (name, _nodes, _cell), outputs = por_part(cells)
+    terms = ic_terms(deck, name, "xpart")
+    saved = " ".join(f"v(xpart.{net.lower()})" for _port, net in outputs)
+    return "\n".join([
+        "* power-on reset part", header, replace_divider(cells, divider_replay), part,
+        "Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {vdvdd}", "Vcm cm 0 {vdd/2}", "Vclk clk 0 0", source(deck, "Vrstn"),
+        "Xpart avdd dvdd 0 clk rstn cm por_part",
+        ".ic " + " ".join(terms) if terms else "",
+        # The reset's own release is an internal edge, not a breakpoint. The trapezoidal rule rings
+        # across it and flips the counter's flip-flops, which gear integration does not.
+        ".options gmin=1e-18 abstol=1e-15 pivtol=1e-30 pivrel=1e-6 method=gear",
+        f".tran {CLOCK_STEP:.6g} {POR_RUN:.6g} 0 {CLOCK_STEP:.6g}",
+        ".control", "run", f"write por.raw v(dvdd) {saved}", "rusage traniter tranpoints trantime",
+        ".endc", ".end"]) + "\n"
+
+
+def record_por(header, cells, deck, divider_replay, folder, seed):
+    """Runs the power-on reset part and returns a subcircuit in the reset's place that replays its outputs."""
+    text = por_deck(header, cells, deck, divider_replay)
+    _part, (_name, _nodes, cell), outputs = por_part(cells)
+    seconds = ngspice(text, folder, "por", seed)
+    traces = spice.read_raw(folder / "por.raw")
+    time = np.real(traces["time"])
+    scale = float(np.mean(np.real(traces["dvdd"])))
+    lines = [f".subckt {cell} {' '.join(subcircuits(cells)[cell][0])}"]
+    for port, net in outputs:
+        key = f"xpart.{net.lower()}"
+        if key not in traces:
+            raise PartitionError(f"the power-on reset part wrote no trace of {net}")
+        points, levels = pwl_once(time, np.real(traces[key]), scale, (1 - QUIET_SHARE) * time[-1])
+        pairs = [f"{moment:.12g} {level:.6g}" for moment, level in zip(points, levels)]
+        body = "\n".join("+ " + " ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
+        lines.append(f"Vreplay_{port} replay_{port} VSS pwl(\n{body} )")
+        lines.append(f"Bdrive_{port} {port} VSS V = v(DVDD, VSS) * v(replay_{port})")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n", {"seconds": seconds}
+
+
+def cached_por(header, cells, deck, divider_replay, folder, seed, own_sample):
+    """The power-on reset record of this corner, shared like the divider's; None where the top has no reset."""
+    found = por_instance(cells)
+    if found is None:
+        return None
+    if not own_sample:
+        header = nominal(header)
+    circuits = subcircuits(cells)
+    _part, _instance, _outputs = por_part(cells)
+    parts = [header, source(deck, "Vrstn"), " ".join(ic_terms(deck, found[0], "xpart")), divider_replay,
+             Path(__file__).read_text()]
+    for name in reachable(circuits, [found[2], "ota"]):
+        ports, body = circuits[name]
+        parts.append(" ".join([name] + ports) + "\n" + "\n".join(body))
+    key = hashlib.sha256("\n".join(parts).encode()).hexdigest()[:20]
+    store = ROOT / "build" / "partition"
+    store.mkdir(parents=True, exist_ok=True)
+    path = store / f"{key}.por.spice"
+    with open(store / f"{key}.por.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            text, note = path.read_text(), "shared record"
+        else:
+            text, facts = record_por(header, cells, deck, divider_replay, folder, seed)
+            path.write_text(text)
+            note = f"seconds {facts['seconds']:.4g}"
+    print(f"partition.py: power-on reset record {key} ({note})", file=sys.stderr)
+    return text
+
+
 # ANALOG PART
 
-def analog_deck(header, cells, deck, replay_text):
+def analog_deck(header, cells, deck, replay_text, por_text=None):
     title, _newline, body = deck.partition("\n")
     clock = source(body, "Vclk")
     name, plus, minus = clock.split()[:3]
     body = body.replace(clock, f"{name} {plus} {minus} 0")
-    return "\n".join([title, header, replace_divider(cells, replay_text), body])
+    netlist = replace_divider(cells, replay_text)
+    if por_text is not None:
+        netlist = replace_divider(netlist, por_text, "por")
+        body = strip_instance_terms(body, por_instance(cells)[0])
+    return "\n".join([title, header, netlist, body])
 
 
 def whole_deck(header, cells, deck):
@@ -504,7 +710,8 @@ def main(arguments=None):
             text = whole_deck(header, cells, deck)
         else:
             replay_text = cached_record(header, cells, deck, folder / "divider", seed, options.own_divider)
-            text = analog_deck(header, cells, deck, replay_text)
+            por_text = cached_por(header, cells, deck, replay_text, folder / "por", seed, options.own_divider)
+            text = analog_deck(header, cells, deck, replay_text, por_text)
         analog_seconds = ngspice(text, analog, options.bench, seed, WHOLE_HANG if options.whole else HANG)
         figures = measure(fft.read_raw(analog / raw_name), options.tone, options.window, options.settle)
     except (PartitionError, fft.FftError, spice.SpiceError, OSError) as error:

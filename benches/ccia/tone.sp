@@ -1,10 +1,11 @@
 * CCIA tone bench: 4 mVpp at 200 Hz, sine on channel 1 and cosine on channel 2
-* The divider is held in reset for 2 us, so the choppers start from phase 0 at the
-* operating point. The first millisecond lets the low-pass settle, and the FFT takes
-* the 5 ms after it, exactly one period of the tone.
-* S, M and the middle of the Y to S path are joined to the rest by pseudo-resistors of
-* 1e13 Ohm and more, so the operating point leaves them wherever the solver stops.
-* They start at the common mode instead, which is where the loop keeps them.
+* The power-on reset starts at the operating point (its timing capacitor discharged), and the
+* divider is held in reset for 2 us. The servos' fast-settling window ends within 0.5 ms, when
+* the tones start. The next millisecond lets the low-pass settle, and the FFT takes the 5 ms
+* after it, exactly one period of the tone.
+* The middle of each Y to S path is joined to the rest by pseudo-resistors of 1e13 Ohm and
+* more, so the operating point leaves it wherever the solver stops. It starts at the common
+* mode instead, which is where the loop keeps it.
 
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {vdvdd}
@@ -12,10 +13,14 @@ Vclk clk 0 pulse(0 {vdvdd} 0.78125u 5n 5n 0.77625u 1.5625u)
 Vrstn rstn 0 pwl(0 0 2u 0 2.005u {vdvdd})
 
 * INPUTS AT 1.65 V COMMON MODE
-Vin1p in1p 0 sin(1.65 1m 200)
-Vin1n in1n 0 sin(1.65 -1m 200)
-Vin2p in2p 0 sin(1.65 1m 200 0 0 90)
-Vin2n in2n 0 sin(1.65 -1m 200 0 0 90)
+* Before its start a cosine source holds its peak, so a step source takes it back to the
+* common mode until then, and the servos capture no offset that the bench did not mean.
+Vin1p in1p 0 sin(1.65 1m 200 0.5m)
+Vin1n in1n 0 sin(1.65 -1m 200 0.5m)
+Vin2p in2p in2pc sin(1.65 1m 200 0.5m 0 90)
+Vst2p in2pc 0 pwl(0 -1m 0.5m -1m 0.50001m 0)
+Vin2n in2n in2nc sin(1.65 -1m 200 0.5m 0 90)
+Vst2n in2nc 0 pwl(0 1m 0.5m 1m 0.50001m 0)
 
 Xdut avdd dvdd 0 clk rstn in1p in1n in2p in2n out1p out1n out2p out2n ccia
 
@@ -28,13 +33,17 @@ Alp1 %vd(out1p out1n) lp1 lowpass
 Alp2 %vd(out2p out2n) lp2 lowpass
 .model lowpass s_xfer(num_coeff=[1] den_coeff=[1 2.6131 3.4142 2.6131 1] denormalized_freq=12566)
 
-* The pseudo-resistors reach 1e15 Ohm at ss_cold, so gmin must stay far below them.
-.options gmin=1e-18 abstol=1e-15
-.ic v(xdut.sp)=1.65 v(xdut.sn)=1.65 v(xdut.mp)=1.65 v(xdut.mn)=1.65 v(xdut.rp)=1.65 v(xdut.rn)=1.65
-.tran 1u 6m 0 1u
+* The pseudo-resistors reach 1e15 Ohm at ss_cold, so gmin must stay far below them. The servos'
+* slow resistors carry femtoamperes, and with abstol at 1e-15 the Newton steps took three times
+* as many iterations for the same gains to the fourth decimal. reltol at 5e-3 moves the gains by
+* 0.007 dB at tt and takes a third off the run, which CI needs (doc/ccia.rst).
+.options gmin=1e-18 abstol=1e-12 reltol=5e-3
+.ic v(xdut.rp)=1.65 v(xdut.rn)=1.65 v(xdut.xpor.p)=0
+.nodeset v(xdut.rg)=2.25 v(xdut.vcml)=1.65 v(xdut.xservobias.pb)=3.0 v(xdut.xservobias.nb)=0.5 v(xdut.xservobias.rf)=2.15
+.tran 1u 6.5m 0 1u
 .control
 run
-write tone.raw v(in1p) v(in1n) v(in2p) v(in2n) v(lp1) v(lp2) i(vavdd)
+write tone.raw v(in1p) v(in1n) v(in2p) v(in2n) v(lp1) v(lp2) i(vavdd) v(xdut.yp) v(xdut.yn) v(xdut.fg) v(xdut.rst) v(xdut.por) v(xdut.xservo1.oa) v(xdut.xservo1.ob) v(xdut.xservo2.oa) v(xdut.xservo2.ob) v(xdut.sp) v(xdut.sn)
 rusage traniter tranpoints trantime
 .endc
 .end

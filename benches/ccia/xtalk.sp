@@ -1,8 +1,8 @@
 * CCIA crosstalk bench: 4 mVpp at 500 Hz on channel 1, channel 2's inputs at the common mode
-* The divider is held in reset for 2 us, so the choppers start from phase 0. The first
-* millisecond lets the low-pass settle, and the FFT takes the 2 ms after it, one period
-* of the tone.
-* S, M and the middle of the Y to S path start at the common mode, as in the tone bench.
+* The power-on reset and the divider start as in the tone bench, and the tone starts at 0.5 ms,
+* after the servos' fast-settling window. The next millisecond lets the low-pass settle, and the
+* FFT takes the 2 ms after it, one period of the tone.
+* The middle of each Y to S path starts at the common mode, as in the tone bench.
 
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {vdvdd}
@@ -10,8 +10,8 @@ Vclk clk 0 pulse(0 {vdvdd} 0.78125u 5n 5n 0.77625u 1.5625u)
 Vrstn rstn 0 pwl(0 0 2u 0 2.005u {vdvdd})
 
 * INPUTS AT 1.65 V COMMON MODE
-Vin1p in1p 0 sin(1.65 1m 500)
-Vin1n in1n 0 sin(1.65 -1m 500)
+Vin1p in1p 0 sin(1.65 1m 500 0.5m)
+Vin1n in1n 0 sin(1.65 -1m 500 0.5m)
 Vin2p in2p 0 1.65
 Vin2n in2n 0 1.65
 
@@ -26,13 +26,16 @@ Alp1 %vd(out1p out1n) lp1 lowpass
 Alp2 %vd(out2p out2n) lp2 lowpass
 .model lowpass s_xfer(num_coeff=[1] den_coeff=[1 2.6131 3.4142 2.6131 1] denormalized_freq=12566)
 
-* The pseudo-resistors reach 1e15 Ohm at ss_cold, so gmin must stay far below them.
-.options gmin=1e-18 abstol=1e-15
-.ic v(xdut.sp)=1.65 v(xdut.sn)=1.65 v(xdut.mp)=1.65 v(xdut.mn)=1.65 v(xdut.rp)=1.65 v(xdut.rn)=1.65
+* The pseudo-resistors reach 1e15 Ohm at ss_cold, so gmin must stay far below them. The servos'
+* slow resistors carry femtoamperes, and with abstol at 1e-15 the Newton steps took three times
+* as many iterations for the same gains to the fourth decimal (doc/ccia.rst).
+.options gmin=1e-18 abstol=1e-12
+.ic v(xdut.rp)=1.65 v(xdut.rn)=1.65 v(xdut.xpor.p)=0
+.nodeset v(xdut.rg)=2.25 v(xdut.vcml)=1.65 v(xdut.xservobias.pb)=3.0 v(xdut.xservobias.nb)=0.5 v(xdut.xservobias.rf)=2.15
 * The leak sits some 100 dB below channel 1, so the step must stay short between the divider's
 * edges: with a 1 us maximum step the analog part of the split read about -69 dB at tt, with
 * 50 ns -96.5 dB, and the whole block with its own divider at 20 ns gives -107.1 dB.
-.tran 1u 3m 0 50n
+.tran 1u 3.5m 0 50n
 .control
 run
 write xtalk.raw v(in1p) v(in1n) v(in2p) v(in2n) v(lp1) v(lp2) i(vavdd)

@@ -10,7 +10,7 @@ Vin1p in1p cm 0
 Vin1n in1n cm 0
 Ipushp 0 yp pulse(0 0.1u 1u 1n 1n 2u 10)
 Ipushn 0 yn pulse(0 0.1u 1u 1n 1n 2u 10)
-XOTA sp sn yp yn avdd 0 ota
+XOTA sp sn yp yn avdd 0 vbp ota
 .save v(yp) v(yn)
 .tran 2n 8u
 .end

@@ -17,7 +17,7 @@ Cyn yn 0 1
 * The gate current is read in series with each input, so the returns are not in it
 Vip sp ip 0
 Vin sn in 0
-XOTA ip in yp yn avdd 0 ota
+XOTA ip in yp yn avdd 0 vbp ota
 .nodeset v(sp)=1.62 v(sn)=1.62 v(yp)=1.62 v(yn)=1.62
 .save v(sp) v(sn) v(yp) v(yn) i(vip) i(vin)
 .ac lin 1 10k 10k

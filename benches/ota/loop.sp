@@ -16,7 +16,7 @@ Rfp yn sp 1T noisy=0
 Rfn yp sn 1T noisy=0
 Ifp yn sp {shift/1e12}
 Ifn sn yp {shift/1e12}
-XOTA sp sn yp yn avdd 0 ota
+XOTA sp sn yp yn avdd 0 vbp ota
 .nodeset v(sp)=1.62 v(sn)=1.62 v(yp)=1.62 v(yn)=1.62
 .save v(yp) v(yn)
 .ac dec 20 1 1g

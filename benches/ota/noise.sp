@@ -9,6 +9,6 @@ Vcm cm 0 1.65
 Vsig sig 0 dc 0 ac 1
 E1p in1p cm sig 0 0.5
 E1n in1n cm sig 0 -0.5
-XOTA sp sn yp yn avdd 0 ota
+XOTA sp sn yp yn avdd 0 vbp ota
 .noise v(yp,yn) Vsig dec 10 100 100k
 .end

@@ -8,7 +8,7 @@ Vdd avdd 0 3.3
 Vcm cm 0 1.65
 Vin1p in1p cm 0
 Vin1n in1n cm 0
-XOTA sp sn yp yn avdd 0 ota
+XOTA sp sn yp yn avdd 0 vbp ota
 .save v(yp) v(yn) v(sp) v(sn) v(xota.vcm) i(vdd) $saves
 .op
 .end

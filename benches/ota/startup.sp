@@ -7,7 +7,7 @@ Vdd avdd 0 pwl(0 0 10u 3.3)
 Vcm cm 0 1.65
 Vsp sp cm 0
 Vsn sn cm 0
-XOTA sp sn yp yn avdd 0 ota
+XOTA sp sn yp yn avdd 0 vbp ota
 .save v(yp) v(yn) i(vdd)
 .tran 50n 200u
 .end

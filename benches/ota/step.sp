@@ -8,7 +8,7 @@ Vdd avdd 0 3.3
 Vcm cm 0 1.65
 Vin1p in1p cm pulse(0 $half 1u 1n 1n 1 2)
 Vin1n in1n cm pulse(0 -$half 1u 1n 1n 1 2)
-XOTA sp sn yp yn avdd 0 ota
+XOTA sp sn yp yn avdd 0 vbp ota
 .save v(yp) v(yn)
 .tran 2n 6u
 .end

@@ -302,3 +302,78 @@ C {lab_pin.sym} 320 5160 0 1 {name=l212 sig_type=std_logic lab=O2X}
 C {lab_pin.sym} 320 5200 0 1 {name=l213 sig_type=std_logic lab=O2XB}
 C {lab_pin.sym} 400 4880 0 0 {name=l214 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 400 5320 0 0 {name=l215 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 30 2900 0 0 {name=l216 sig_type=std_logic lab=VBP}
+T {DC SERVO LOOPS} 0 5800 0 0 0.4 0.4 {}
+C {servo/servo.sym} 0 6000 0 0 {name=SERVO1}
+C {lab_pin.sym} -100 5760 0 1 {name=l217 sig_type=std_logic lab=OUT1P}
+C {lab_pin.sym} -100 5800 0 1 {name=l218 sig_type=std_logic lab=OUT1N}
+C {lab_pin.sym} -100 5840 0 1 {name=l219 sig_type=std_logic lab=SP}
+C {lab_pin.sym} -100 5880 0 1 {name=l220 sig_type=std_logic lab=SN}
+C {lab_pin.sym} -100 5920 0 1 {name=l221 sig_type=std_logic lab=C1S}
+C {lab_pin.sym} -100 5960 0 1 {name=l222 sig_type=std_logic lab=C1SB}
+C {lab_pin.sym} -100 6000 0 1 {name=l223 sig_type=std_logic lab=C1X}
+C {lab_pin.sym} -100 6040 0 1 {name=l224 sig_type=std_logic lab=C1XB}
+C {lab_pin.sym} -100 6080 0 1 {name=l225 sig_type=std_logic lab=RST}
+C {lab_pin.sym} -100 6120 0 1 {name=l226 sig_type=std_logic lab=FG}
+C {lab_pin.sym} -100 6160 0 1 {name=l227 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -100 6200 0 1 {name=l228 sig_type=std_logic lab=VCML}
+C {lab_pin.sym} -100 6240 0 1 {name=l229 sig_type=std_logic lab=RG}
+C {lab_pin.sym} -40 5700 0 1 {name=l230 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 0 5700 0 0 {name=l231 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 40 6300 0 0 {name=l232 sig_type=std_logic lab=VSS}
+C {servo/servo.sym} 400 6000 0 0 {name=SERVO2}
+C {lab_pin.sym} 300 5760 0 1 {name=l233 sig_type=std_logic lab=OUT2P}
+C {lab_pin.sym} 300 5800 0 1 {name=l234 sig_type=std_logic lab=OUT2N}
+C {lab_pin.sym} 300 5840 0 1 {name=l235 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 300 5880 0 1 {name=l236 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 300 5920 0 1 {name=l237 sig_type=std_logic lab=C2S}
+C {lab_pin.sym} 300 5960 0 1 {name=l238 sig_type=std_logic lab=C2SB}
+C {lab_pin.sym} 300 6000 0 1 {name=l239 sig_type=std_logic lab=C2X}
+C {lab_pin.sym} 300 6040 0 1 {name=l240 sig_type=std_logic lab=C2XB}
+C {lab_pin.sym} 300 6080 0 1 {name=l241 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 300 6120 0 1 {name=l242 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 300 6160 0 1 {name=l243 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 300 6200 0 1 {name=l244 sig_type=std_logic lab=VCML}
+C {lab_pin.sym} 300 6240 0 1 {name=l245 sig_type=std_logic lab=RG}
+C {lab_pin.sym} 360 5700 0 1 {name=l246 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 400 5700 0 0 {name=l247 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 440 6300 0 0 {name=l248 sig_type=std_logic lab=VSS}
+C {servo_bias/servo_bias.sym} 800 6000 0 0 {name=SERVOBIAS}
+C {lab_pin.sym} 700 5960 0 1 {name=l249 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 900 5960 0 0 {name=l250 sig_type=std_logic lab=VCML}
+C {lab_pin.sym} 900 6000 0 0 {name=l251 sig_type=std_logic lab=RG}
+C {lab_pin.sym} 900 6040 0 0 {name=l252 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 700 6000 0 1 {name=l253 sig_type=std_logic lab=FSB}
+C {lab_pin.sym} 760 5900 0 1 {name=l254 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 800 6100 0 0 {name=l255 sig_type=std_logic lab=VSS}
+T {POWER-ON RESET: OTA IN UNITY GAIN AND M JOINED TO S WHILE POR IS HIGH} 0 6400 0 0 0.4 0.4 {}
+C {por/por.sym} 0 6700 0 0 {name=POR}
+C {lab_pin.sym} -40 6600 0 1 {name=l256 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 0 6600 0 0 {name=l257 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 40 6800 0 0 {name=l258 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -100 6660 0 1 {name=l259 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -100 6700 0 1 {name=l260 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} -100 6740 0 1 {name=l261 sig_type=std_logic lab=C1S}
+C {lab_pin.sym} 100 6660 0 0 {name=l262 sig_type=std_logic lab=POR}
+C {lab_pin.sym} 100 6700 0 0 {name=l263 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 100 6740 0 0 {name=l264 sig_type=std_logic lab=FSB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 6700 0 0 {name=SUP l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 6670 0 0 {name=l265 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 380 6700 0 1 {name=l266 sig_type=std_logic lab=POR}
+C {lab_pin.sym} 420 6730 0 0 {name=l267 sig_type=std_logic lab=YN}
+C {lab_pin.sym} 420 6700 0 0 {name=l268 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 6700 0 0 {name=SUN l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 6670 0 0 {name=l269 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 640 6700 0 1 {name=l270 sig_type=std_logic lab=POR}
+C {lab_pin.sym} 680 6730 0 0 {name=l271 sig_type=std_logic lab=YP}
+C {lab_pin.sym} 680 6700 0 0 {name=l272 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 6700 0 0 {name=SMP l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 6670 0 0 {name=l273 sig_type=std_logic lab=MP}
+C {lab_pin.sym} 900 6700 0 1 {name=l274 sig_type=std_logic lab=POR}
+C {lab_pin.sym} 940 6730 0 0 {name=l275 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 940 6700 0 0 {name=l276 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 6700 0 0 {name=SMN l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 6670 0 0 {name=l277 sig_type=std_logic lab=MN}
+C {lab_pin.sym} 1160 6700 0 1 {name=l278 sig_type=std_logic lab=POR}
+C {lab_pin.sym} 1200 6730 0 0 {name=l279 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1200 6700 0 0 {name=l280 sig_type=std_logic lab=VSS}

@@ -10,6 +10,7 @@ C {opin.sym} -200 80 0 0 {name=p3 lab=OUTP}
 C {opin.sym} -200 120 0 0 {name=p4 lab=OUTN}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=AVDD}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=VSS}
+C {opin.sym} -200 240 0 0 {name=p7 lab=VBP}
 T {CORE} 0 -120 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 l=1u w=144u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=XP1}
