@@ -44,7 +44,7 @@ The first tone run of the schematic, with an ideal divider, gave 38.7 dB instead
 The operating point
 -------------------
 
-S, M and R reach the rest of the circuit only through pseudo-resistors of 10¹³ Ω and more. ngspice's operating point then leaves them wherever its current tolerance stops it: in one run M sat at 0.38 V while S sat at 1.61 V, and the gain collapsed because the M to S pseudo-resistor conducted with 1.2 V across it. The benches therefore start these six nets at 1.65 V with ``.ic``, which is where the loop holds them in steady state. The power-on reset of the plan (unity gain and M joined to S) will make this the circuit's own starting point.
+S, M and R reach the rest of the circuit only through pseudo-resistors of 10¹³ Ω and more. ngspice's operating point then leaves them wherever its current tolerance stops it: in one run M sat at 0.38 V while S sat at 1.61 V, and the gain collapsed because the M to S pseudo-resistor conducted with 1.2 V across it. The benches first started these six nets at 1.65 V with ``.ic``. The power-on reset now joins S to Y and M to S at the operating point, so only R, the middle of each Y to S path, still starts at 1.65 V.
 
 With 1 TΩ ideal returns in place of the pseudo-resistors, S settles 63 mV above Y. Some current of about 60 fA leaves S, and across 3·10¹³ Ω at tt it would move S far from Y's level in steady state. We have not found its source yet. It matters for the servo and the reset, not for a 6 ms bench that starts at the right level.
 
@@ -110,23 +110,138 @@ The figures are 45.12 nV/√Hz at tt, 39.97 at ss_cold and 50.08 at ff_hot, both
 Electrode offset
 ----------------
 
-The input chopper sits ahead of Cin, so an electrode's DC offset is chopped and amplified like signal. Every chopper edge steps the input by twice the offset, and Y would have to swing by twice the gain times that. The OTA keeps its headroom only within 0.2 V of 1.65 V on each side of Y (blocks/ccia/design_table.md), so with full signal on both channels it tolerates about 1.7 mV of offset. The OTA bench shows the case: 20 mV on channel 1 moves Y by 1.56 V instead of 4 V at tt (doc/ota_table.md).
+The input chopper sits ahead of Cin, so an electrode's DC offset is chopped and amplified like signal. Every chopper edge steps the input by twice the offset, and Y would have to swing by twice the gain times that. The OTA keeps its headroom only within 0.2 V of 1.65 V on each side of Y (blocks/ccia/design_table.md), so with full signal on both channels it tolerates about 1.7 mV of offset. The CCIA must accept ±50 mV on either channel, on both at once, and of either sign.
 
-* The CCIA must accept ±50 mV of electrode offset on either channel, on both at once, and of either sign.
-* Each channel gets a DC servo loop that integrates its own demodulated output and feeds the offset back through a capacitor Chp on each S. Chp must be at least Cin/54 so that the servo's output stays within 0.3 V to 3.0 V per side. We take Cin/40 (25 fF), which moves 1/β from 278 to 283 at ff_hot.
-* The servo's high-pass corner, Chp/(2π·Cfb·τ_int), must be below 1 Hz at every corner, so the integrator's time constant must be at least 0.4 s. The hp_corner row judges this corner.
-* The servo's noise is counted in the 60 nV/√Hz budget. Its white noise enters through Chp/Cin and adds about 1 nV/√Hz at 10 kHz. Its flicker noise lands in the signal band after demodulation, so it gets a budget of its own: at most 0.5 µV/√Hz at 10 Hz at the servo output, which adds about 12 nV/√Hz at the input.
-* The tone and crosstalk benches are run again with the full offset on channel 1, on channel 2 and on both, at both signs. The rows must hold in every case, and Y must stay within 0.2 V of 1.65 V per side.
+Each channel has a DC servo (blocks/servo), and both share one bias cell (blocks/servo_bias):
 
-A servo built from the pseudo-resistors cannot settle in time at ss_cold, where they exceed 10¹⁵ Ω. The integrator is therefore a switched-capacitor one clocked from the divider, whose corner is set by a capacitor ratio, or it is reset as below.
+* The integrator is a fully differential symmetrical OTA (PMOS pair 80/10, NMOS mirrors 2/40, PMOS sources 12.6/40) with C_int = 4 pF per side (one 51.6 µm cap_cmim). Its output common mode is sensed by two pseudo-resistors and two 25 fF units from each output to one node. The pseudo-resistor's current is odd in its voltage, so that node sits at the outputs' average for any swing, and a PMOS pair compares it with a local 1.65 V.
+* Its input resistor is one NMOS, w = 0.3 µm and l = 50 µm, in weak inversion at V_DS near 0. A replica NMOS 100/10 with its source on the local 1.65 V sets its gate from 2.5 pA, divided down from the OTA's bias. The resistance is about 4.7 TΩ at tt. Every device that touches the virtual ground is an NMOS, whose junctions leak some 1.5 fA at 85 °C against 50 fA to 500 fA for a PMOS in an AVDD well.
+* The integrator runs continuously, so m1·m2 of the other channel's cross term averages out within every f1 period (R13).
+* Its output is chopped at f_i by a chopper cell of its own, on the input chopper's drives, and reaches S through Chp = 25 fF per side (one 4.03 µm unit, Cin/40), crossed so that the loop is negative.
+* A second NMOS of w = 1 µm and l = 1 µm per side is the fast-settling resistor, about 66 MΩ from a second replica at 0.4 nA. Its gate is joined to that replica during the fast-settling window and held at VSS outside it.
 
-Recovery after power-up
+The power-on reset (blocks/por) starts on AVDD: a 13.7 nA mirror of the OTA's bias charges 0.5 pF, and the reset holds until the charge passes an inverter's threshold, 55 µs at tt, 66 µs at ss_cold and 43 µs at ff_hot. While it holds, S is joined to Y on each side and M to S, so the OTA sits in unity gain and S starts at its own level with the OTA's offset in it (R15). The servos' integrators are held at reset (C_int shorted) while the reset holds or RSTN is low, so the noise bench sees the circuit in use with defined integrators (R14). After both release, three toggle stages count four f1 periods and end the fast-settling window. The counter's flip-flops are the divider's stage.
+
+The benches start the reset at the operating point with its timing capacitor discharged (``.ic``). The tone and xtalk benches start their tones at 0.5 ms, after the window, and take their window from 1.5 ms. Before its start a cosine source holds its peak, which the servo would capture as an offset, so a step source holds channel 2 at the common mode until then.
+
+The split replays the reset like the divider. Its part runs the reset, the replayed divider and the OTA that biases it for 0.85 ms with gear integration at the divider's 20 ns step. With the trapezoidal rule it rang across the reset's own release, which is not a breakpoint, and flipped the counter's flip-flops at once. The reset's outputs are replayed once and then held, and an output that still moves in the last 40 % of the part voids the record.
+
+Figures on the schematic from local runs of benches/ccia/partition.py, one per corner, before the .ci/run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain_ch1 / gain_ch2, dB
+     - 39.754 / 39.755
+     - 39.782 / 39.783
+     - 39.704 / 39.705
+   * - (G1 − G2)/G1, %
+     - −0.009
+     - −0.010
+     - −0.013
+   * - THD of channel 1, dB
+     - −70.2
+     - −70.2
+     - −69.0
+   * - AVDD current, µA
+     - 20.35
+     - 14.98
+     - 26.60
+
+These runs had reltol = 2·10⁻³. The benches now have 5·10⁻³, which at tt moves both gains by +0.004 dB against 2·10⁻³ and by +0.007 dB against the default of 10⁻³ (39.7515 dB), and takes about a third off the run. abstol is 10⁻¹², because at 10⁻¹⁵ the servos' femtoampere nodes tripled the Newton iterations for the same gains to 10⁻⁴ dB.
+
+The offset bench (benches/ccia/offset.sp, run by offset.py) is the tone bench with 50 mV on channel 1, on channel 2 and on both, at both signs. It prints both gains and Y's largest excursion from 1.65 V on each side for every case, and fails when a case did not run. In a local run at tt the servos captured the offset only when both channels carried it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - gain_ch1, dB
+     - gain_ch2, dB
+     - Y excursion, V
+   * - +50 mV on channel 1
+     - 15.87
+     - 12.83
+     - 0.96
+   * - −50 mV on channel 1
+     - 0.59
+     - 20.18
+     - 0.96
+   * - +50 mV on channel 2
+     - 11.90
+     - 17.30
+     - 0.94
+   * - −50 mV on channel 2
+     - 15.91
+     - 14.33
+     - 0.94
+   * - +50 mV on both
+     - 39.68
+     - 39.86
+     - 0.33
+   * - −50 mV on both
+     - 39.83
+     - 39.63
+     - 0.34
+
+The offset rows therefore stay open, with these figures in signoff/pending. With one channel's offset the first servo's output swings between 0 and 2.75 V within the window instead of settling at 2 V, and the other servo, whose channel has no offset, drifts to 1.1 V in 6 ms. Both point at the window's loop: the fast resistor is current-limited at 0.4 nA once the clipped output puts more than a few U_T across it, and Y then stays clipped, so the other channel's cross term in OUT is no longer zero on average. A window that starts with a linear capture (the reset's unity gain held until the servos' first integration is in range) and a fast resistor that is not current-limited are the next attempt. Even where both gains hold, Y moves 0.33 V from 1.65 V against its 0.2 V.
+
+The servo's own figures
 -----------------------
 
-S, M, the servo's integrator and the VGA's inputs are set only by pseudo-resistors or by integrators. At ss_cold S alone takes over an hour to find its DC level (blocks/ccia/design_table.md).
+benches/ccia/servo.sp closes each servo by a noiseless 10 pS transconductance from its output into its virtual grounds (a bench element), with its inputs at the common mode. That loop's corner lies near 0.4 Hz, far below the 10 Hz of the noise figure, and the operating point converges at every corner, which it did not when the loop ran through the 5 TΩ resistor. servo_psrr.sp holds one servo at the 2 V that 50 mV of offset asks for with 10 mV of ripple at 1 kHz on AVDD, by transient, and servo.py fits the ripple of its output with an offset and a ramp beside the sine, because the integrator still drifts. Both are benches of signoff/ccia.toml, which ``signoff run`` leaves out because no row names their figures. The table is from ``signoff sim signoff/ccia.toml servo --corner C --schematic`` and the same for servo_psrr, at each corner:
 
-* A power-on reset, made inside the block from the rise of AVDD, closes a switch from each of these nodes to the common mode for a fixed time. After it every output must be within 10 mV of its final level in 1 s at every corner.
-* RSTN must not drive these switches. The noise bench holds RSTN low to freeze the choppers in phase 0, and a reset S would be a different circuit from the one in use.
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - τ_int, s
+     - 18.3
+     - 48.2
+     - 9.63
+   * - τ_int·C_int per side, pF·s
+     - 73.1
+     - 212
+     - 34.7
+   * - corner with gain_ch2 at 40.33 dB, Hz
+     - 0.023
+     - 0.0086
+     - 0.043
+   * - noise at 10 Hz, µV/√Hz, differential
+     - 1.17
+     - 0.91
+     - 1.49
+   * - of which the input resistors
+     - 0.36
+     - 0.18
+     - 0.69
+   * - the resistors over √(4kT/(τ_int·C_int))/(2πf)·√2
+     - 1.06
+     - 1.01
+     - 1.28
+   * - supply rejection at 1 kHz with 2 V held, .ac, dB
+     - 94.2
+     - 81.7
+     - 74.6
+   * - the same by transient, dB
+     - 94.2
+     - 82.6
+     - 74.5
+
+The corner and τ_int·C_int meet their budgets at every corner, the latter by 2 % at ff_hot. The supply rejection is 26 dB or more above its 48 dB. The noise misses its 0.5 µV/√Hz: the resistors alone are within it, but the integrator amplifier's flicker noise adds about 1 µV/√Hz (the NMOS mirrors 0.5 µV each, the CMFB pair's outputs 0.4 µV, the input pair 0.3 µV at tt). Chopping the integrator's amplifier, or mirrors several times larger, would bring it down. At ff_hot the resistor's own noise is 28 % above 4kT·g, because some 10 fA of junction leakage flows through it and puts more than U_T across it. tests/test_servo.py runs both benches at tt and holds the noise ratio within 20 % and the two supply rejections within 3 dB.
+
+No layout exists yet, so the area is an estimate from the drawn sizes: the two servos add 10,700 µm² of cap_cmim (C_int is 8 pF a servo) and about 6,900 µm² of gate area (the input pairs 3,200 µm², the output sources 2,000 µm², the replica 1,000 µm²), some 18,000 µm² before routing. On the plan's 25,000 µm² to 35,000 µm² for the rest, the block would come to 43,000 µm² to 53,000 µm², at or past its 50,000 µm² stretch row.
+
+Two things of the servo are not built: the recovery run (AVDD rising with 50 mV on channel 1, RSTN at once and 100 ms late, every output within 10 mV and Y within 20 mV of its level 1 s after RSTN), because one second of the block takes hours even in the split, and the quiet bench with offset.
+
+The netlist check now misses one case: the reset's M to S switch is a DC path to konlay's floating-net check, so a missing M to S pseudo-resistor is no longer flagged (a listed miss in tests/test_ccia.py, beside a case that removes the switch too).
 
 Low-pass ahead of the VGA
 -------------------------

@@ -92,7 +92,7 @@ The second reading worked three cases through the plan without simulating them. 
    * - C1
      - An ordinary electrode offset saturates the shared OTA. 20 mV on channel 1 asks ±2 V differential of Y, so both channels clip.
      - An offset range of ±50 mV on either or both channels, a DC servo loop per channel with Chp of Cin/40, a corner below 1 Hz and its noise counted, a power-on reset with a 1 s recovery bound, and the tone and crosstalk benches rerun with full offset.
-     - Still open and listed. benches/ota shows it at every corner: 20 mV on channel 1 moves Y by 1.56 V instead of 4 V at tt, a listed miss in doc/ota_table.md. The rows offset_gain_ch1 and offset_gain_ch2 are now binding rows of the locked ccia.limits.toml, and they stand in signoff/pending until the DC servo and the offset bench exist.
+     - Built and still open. The servos (blocks/servo) and the power-on reset (blocks/por) are in the CCIA, and the offset bench judges offset_gain_ch1 and offset_gain_ch2 in all six cases at every corner. At tt both gains hold with 50 mV on both channels (39.63 dB to 39.86 dB) and fall to 0.6 dB to 20.2 dB with 50 mV on one channel, because the fast-settling window does not capture a one-channel offset (doc/ccia.rst). Both rows stand in signoff/pending with these figures. The recovery run is not made.
    * - C2
      - At 18 dB the VGA must swing almost rail to rail, because the cross term reaches it unfiltered.
      - A second-order low-pass inside the VGA with at least 20 dB at f1 and at most 0.1 dB of loss up to 500 Hz, at most 0.2 pF on each OUT pin, and a run of the CCIA driving the VGA at 18 dB with 4 mVpp on both channels.
@@ -105,7 +105,7 @@ The second reading worked three cases through the plan without simulating them. 
 The servo, the power-on reset and the VGA
 -----------------------------------------
 
-A fresh reader worked cases through the plan with the DC servo, the power-on reset and the VGA's low-pass, using small behavioural models and hand calculation. None of these parts is built yet, so each row names the test or run that is planned for it. A planned test covers nothing until it runs in CI.
+A fresh reader worked cases through the plan with the DC servo, the power-on reset and the VGA's low-pass, using small behavioural models and hand calculation. The servo and the reset are now built (doc/ccia.rst), and each row names the run or test that covers it, or says what is still planned.
 
 .. list-table::
    :header-rows: 1
@@ -120,27 +120,27 @@ A fresh reader worked cases through the plan with the DC servo, the power-on res
      - A servo sampled once per f1 period leaks the other channel in (500 Hz on channel 1 reaches channel 2 at −54 dB) and shifts (G1 − G2)/G1 by −1.0 %.
      - high
      - The integrator runs continuously or samples so that m1·m2 sums to zero over every f1 period. The same rule holds for the VGA's switched resistor.
-     - Planned: the xtalk bench (crosstalk row) and the tone bench (mismatch_corners) run with the servos in the loop.
+     - The integrator runs continuously through its slow resistor and, in the window, through its fast one. The xtalk bench (crosstalk row) and the tone bench (mismatch_corners, mismatch) run with both servos in the loop in every signoff run.
    * - R14
      - A fast-settling window timed from AVDD is lost while RSTN is held low, and the integrators rail in the noise bench's operating point.
      - high
      - The window is counted in f1 periods after RSTN rises, and the integrators are held at reset while RSTN is low.
-     - Planned: the recovery run with RSTN rising 100 ms after AVDD, once per corner, kept in doc/, and the noise bench's operating point.
+     - The reset signal is the power-on reset or RSTN low, the window is four f1 periods counted after it releases, and the integrators are shorted while it holds. The noise bench (noise rows, tests/test_noise.py) runs with RSTN low and the integrators held. The recovery run with RSTN 100 ms late is not made: one second of the block takes hours even in the split.
    * - R15
      - The reset puts S at the common mode, not at its own DC level, so Y steps by 1/β times the OTA's offset on release.
      - high
      - During the reset the OTA is in unity gain (S joined to Y) and M is joined to S.
-     - Planned: the recovery run, which also checks Y's DC level within 20 mV 1 s after RSTN rises.
+     - The reset's switches join S to Y and M to S. Every tone, xtalk and offset run starts with the reset held at the operating point, and the 40 mismatch samples show it (mismatch row). The recovery run that would check Y's level after 1 s is not made.
    * - R16
      - Servo noise, corner and area cannot all be met as first budgeted.
      - medium
      - τ_int·C_int ≥ 34 pF·s per side, and a servo noise figure at 10 Hz beside the frozen-chopper noise row.
-     - Planned: the servo noise figure, compared once with √(4kT/(τ_int·C_int))/(2πf).
+     - The servo bench gives τ_int·C_int of 73, 212 and 34.7 pF·s and the resistors' noise within 6 % of √(4kT/(τ_int·C_int))/(2πf) at tt (tests/test_servo.py). The total noise at 10 Hz, 0.91 to 1.49 µV/√Hz, misses the 0.5 µV/√Hz budget because of the integrator amplifier's flicker noise, a listed miss in doc/ccia.rst.
    * - R17
      - The PSRR argument left out the servo, whose output sits ahead of its chopper.
      - medium
      - 48 dB of differential supply rejection at the servo output, and the quiet bench run with 50 mV of offset on each channel.
-     - Planned: the servo's supply-rejection figure and the quiet bench with offset.
+     - The servo's supply rejection at 1 kHz with 2 V held is 74.5 dB to 94.2 dB by .ac, and within 1 dB of it by transient (servo and servo_psrr benches, tests/test_servo.py). The quiet bench with offset is not built.
 
 The OTA as built
 ----------------

@@ -310,3 +310,12 @@ def test_analog_deck_replaces_the_reset_by_its_replay():
     assert text.count(".subckt por ") == 1 and "Vreplay_POR" in text
     assert "xpor" not in text.split(".subckt")[0] + text.split(".ends")[-1]
     assert "Vclk clk 0 0" in text
+
+
+def test_pininfo_falls_back_to_the_cells_own_netlist():
+    stripped = "\n".join(line for line in por_cells().splitlines() if not line.startswith("*"))
+    with pytest.raises(partition.PartitionError, match="no \\*.PININFO"):
+        partition.pininfo(stripped, "por")
+    kinds = partition.pininfo(stripped, "por", [por_cells()])
+    assert kinds["FSB"] == "O" and kinds["VBP"] == "I"
+    assert partition.pininfo(stripped, "por", partition.cell_views("por"))["RST"] == "O"

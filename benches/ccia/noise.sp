@@ -33,6 +33,16 @@ Rbmsp xdut.mp xdut.sp 3e9 noisy=0
 Rbyrn xdut.yp xdut.rn 3e9 noisy=0
 Rbrsn xdut.rn xdut.sn 3e9 noisy=0
 Rbmsn xdut.mn xdut.sn 3e9 noisy=0
+* The same for each servo's common-mode sense, and from each servo output to its 1.65 V, so that
+* the integrators held at reset have a defined common mode at the operating point.
+Rbsv1a xdut.xservo1.oa xdut.xservo1.cmx 3e9 noisy=0
+Rbsv1b xdut.xservo1.ob xdut.xservo1.cmx 3e9 noisy=0
+Rbsv2a xdut.xservo2.oa xdut.xservo2.cmx 3e9 noisy=0
+Rbsv2b xdut.xservo2.ob xdut.xservo2.cmx 3e9 noisy=0
+Rbcm1a xdut.xservo1.oa xdut.vcml 3e9 noisy=0
+Rbcm1b xdut.xservo1.ob xdut.vcml 3e9 noisy=0
+Rbcm2a xdut.xservo2.oa xdut.vcml 3e9 noisy=0
+Rbcm2b xdut.xservo2.ob xdut.vcml 3e9 noisy=0
 
 * Starting guesses only, for the divider's outputs in phase 0 and the common mode.
 * Without the divider's outputs, gmin stepping stalls at tt and ss_cold.
@@ -55,12 +65,13 @@ Rbmsn xdut.mn xdut.sn 3e9 noisy=0
 * divider's long-channel devices in reset leave pivots far below SPARSE's defaults (pivtol
 * 1e-13, pivrel 1e-3), and every operating-point method fails; with the smaller bounds the
 * operating point converges at every corner and the tt figure does not move.
-.options gmin=1e-18 abstol=1e-15 pivtol=1e-30 pivrel=1e-6
+.options gmin=1e-18 abstol=1e-15 pivtol=1e-30 pivrel=1e-6 method=gear
 
 .control
-* A transient operating point would leave M near 0.35 V, so it is turned off and a failed
-* operating point stops the run instead.
-optran 1 1 1 0 10u 0
+* Where the operating point fails, a transient one follows. It starts with the power-on reset
+* holding S to Y and M to S, and it runs past the reset's release, so S and M leave it at their
+* own levels. Gear integration keeps that run from stalling at ss_cold.
+optran 1 1 1 50n 150u 0
 op
 print v(xdut.c1s) v(xdut.c1sb) v(xdut.c1x) v(xdut.c1xb) v(xdut.c2s) v(xdut.c2sb) v(xdut.c2x) v(xdut.c2xb) v(xdut.o1s) v(xdut.o1sb) v(xdut.o1x) v(xdut.o1xb) v(xdut.o2s) v(xdut.o2sb) v(xdut.o2x) v(xdut.o2xb) > noise_drives.txt
 noise v(out1p,out1n) Vin1 lin 1 10k 10k

@@ -114,11 +114,17 @@ def replace_divider(cells, replay, name="divider"):
     return cut + replay
 
 
-def pininfo(cells, name):
-    """Port directions of a subcircuit from xschem's *.PININFO lines: I, O or B by port."""
-    match = re.search(rf"^\.subckt\s+{name}\s[^\n]*\n((?:\*\.PININFO[^\n]*\n|\*\+[^\n]*\n)+)", cells,
-                      flags=re.M | re.I)
-    if not match:
+def pininfo(cells, name, views=()):
+    """Port directions of a subcircuit from xschem's *.PININFO lines: I, O or B by port.
+
+    signoff's netlist drops comment lines, so the cell's own xschem netlists in views are read
+    where the netlist has none."""
+    for text in (cells, *views):
+        match = re.search(rf"^\.subckt\s+{name}\s[^\n]*\n((?:\*\.PININFO[^\n]*\n|\*\+[^\n]*\n)+)", text,
+                          flags=re.M | re.I)
+        if match:
+            break
+    else:
         raise PartitionError(f"subcircuit {name} has no *.PININFO line")
     found = {}
     for word in match.group(1).replace("*.PININFO", " ").replace("*+", " ").split():
@@ -140,6 +146,12 @@ def por_instance(cells, top="ccia", cell="por"):
     return found[0] if found else None
 
 
+def cell_views(name):
+    """The xschem netlists of a cell that make netlists wrote and that the project commits."""
+    paths = [ROOT / "build" / "netlists" / f"{name}.spice", ROOT / "blocks" / name / f"{name}.spice"]
+    return [path.read_text() for path in paths if path.is_file()]
+
+
 def por_part(cells, top="ccia"):
     """A subcircuit of the power-on reset, the replayed divider and every cell that drives one of the
     reset's other inputs (the OTA for its bias), whose remaining inputs sit at CM.
@@ -147,7 +159,7 @@ def por_part(cells, top="ccia"):
     Returns the subcircuit, the reset's instance and its output nets."""
     circuits, divider, _choppers, _ports = split(cells, top)
     name, nodes, cell = por_instance(cells, top)
-    kinds = pininfo(cells, cell)
+    kinds = pininfo(cells, cell, cell_views(cell))
     ports = circuits[cell][0]
     if len(ports) != len(nodes):
         raise PartitionError(f"{name} has {len(nodes)} nets for the {len(ports)} ports of {cell}")
@@ -161,7 +173,7 @@ def por_part(cells, top="ccia"):
         if kind not in circuits or kind in ("divider", cell):
             continue
         other_ports = circuits[kind][0]
-        other_kinds = pininfo(cells, kind)
+        other_kinds = pininfo(cells, kind, cell_views(kind))
         driven = {net for port, net in zip(other_ports, pins) if other_kinds.get(port) == "O"}
         if not driven & wanted:
             continue
