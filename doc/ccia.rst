@@ -105,7 +105,7 @@ benches/ccia/noise.sp runs ``.noise`` from each channel's differential input to 
 * At ss_cold the long-channel divider in reset leaves pivots below SPARSE's defaults, and every operating-point method failed, with the divider alone as well. pivtol = 10⁻³⁰ and pivrel = 10⁻⁶ let it converge at every corner, and the tt figure does not move (45.1157 nV/√Hz either way). KLU converges too, but ngspice runs no ``.noise`` with it.
 * signoff warns that a fully-on switch of another kit reads negative thermal noise. The kit's sg13_hv switches here do not: every chopper switch's noise is 4kT·R_on within 1 %, and no figure is negative or NaN.
 
-The figures are 45.12 nV/√Hz at tt, 39.97 at ss_cold and 50.08 at ff_hot, both channels (signoff run signoff/ccia.toml). tests/test_noise.py compares the tt figure with the OTA's input noise from doc/ota_table.md times the noise gain, plus the pseudo-resistors: 44.4 nV/√Hz by hand.
+Before the servos the figures were 45.12 nV/√Hz at tt, 39.97 at ss_cold and 50.08 at ff_hot, both channels (signoff run signoff/ccia.toml). With them, local runs of the bench give 46.21 at tt, 40.95 and 41.90 at ss_cold and 51.99 at ff_hot. Chp and the reset switches add some 50 fF to each S, which raises the noise gain by about 2 %. The servos' picoampere bias and their 5 TΩ input resistors left the operating point without a start, so the bench sets nodes of the servos and their bias, puts noiseless 3 GΩ resistors across each servo's common-mode sense and from each servo output to its 1.65 V, and falls back on a transient operating point of 150 µs with gear integration, which runs past the power-on reset's release. At tt and ff_hot the operating point converges, at ss_cold the transient one is used. At ff_hot it leaves both servos' outputs at 3.19 V although they are held at reset, and at ss_cold at 3.24 V, with the replica bias at 0.03 V, so the two channels differ by 2 %. These are listed misses of the bench, not of the circuit: the servos' noise at 10 kHz is some 1 nV/√Hz at the input either way. tests/test_noise.py compares the tt figure with the OTA's input noise from doc/ota_table.md times the noise gain, plus the pseudo-resistors: 44.4 nV/√Hz by hand.
 
 Electrode offset
 ----------------
@@ -124,7 +124,7 @@ The power-on reset (blocks/por) starts on AVDD: a 13.7 nA mirror of the OTA's bi
 
 The benches start the reset at the operating point with its timing capacitor discharged (``.ic``). The tone and xtalk benches start their tones at 0.5 ms, after the window, and take their window from 1.5 ms. Before its start a cosine source holds its peak, which the servo would capture as an offset, so a step source holds channel 2 at the common mode until then.
 
-The split replays the reset like the divider. Its part runs the reset, the replayed divider and the OTA that biases it for 0.85 ms with gear integration at the divider's 20 ns step. With the trapezoidal rule it rang across the reset's own release, which is not a breakpoint, and flipped the counter's flip-flops at once. The reset's outputs are replayed once and then held, and an output that still moves in the last 40 % of the part voids the record.
+The split replays the reset like the divider. Its part runs the reset, the replayed divider and the OTA that biases it for 1.2 ms with gear integration at the divider's 20 ns step. With the trapezoidal rule it rang across the reset's own release, which is not a breakpoint, and flipped the counter's flip-flops at once. The reset's outputs are replayed once and then held, and an output that still moves in the last 40 % of the part voids the record.
 
 Figures on the schematic from local runs of benches/ccia/partition.py, one per corner, before the .ci/run:
 

@@ -29,7 +29,7 @@ GAP_SHARE = 0.9          # of the longest edge-free stretch, for the splice
 CHECKED_PERIODS = 16      # CLK periods of the repeat that must be compared
 FIRST_RUN = 152           # CLK periods after RSTN rises
 LONGEST_RUN = 512
-POR_RUN = 0.85e-3         # s, of the power-on reset part, whose reset and fast-settling window end far sooner
+POR_RUN = 1.2e-3          # s, of the power-on reset part; with f1 = f2/3 (the f2_is_3f1 fault) its window ends at 0.66 ms
 QUIET_SHARE = 0.4         # of the power-on reset part's run, at its end, in which no output may move
 HANG = 1800               # s, only to stop a hung ngspice
 WHOLE_HANG = 4 * 3600     # s, for the whole block at the divider's step, outside CI

@@ -31,7 +31,14 @@ Alp2 %vd(out2p out2n) lp2 lowpass
 * as many iterations for the same gains to the fourth decimal (doc/ccia.rst).
 .options gmin=1e-18 abstol=1e-12
 .ic v(xdut.rp)=1.65 v(xdut.rn)=1.65 v(xdut.xpor.p)=0
+* The servos' bias runs at picoamperes and their integrators meet the outputs through 5e12 Ohm,
+* so the operating point needs a start on each of these nodes.
 .nodeset v(xdut.rg)=2.25 v(xdut.vcml)=1.65 v(xdut.xservobias.pb)=3.0 v(xdut.xservobias.nb)=0.5 v(xdut.xservobias.rf)=2.15
+.nodeset v(out1p)=1.65 v(out1n)=1.65 v(out2p)=1.65 v(out2n)=1.65
+.nodeset v(xdut.xservo1.oa)=1.65 v(xdut.xservo1.ob)=1.65 v(xdut.xservo1.cmx)=1.65 v(xdut.xservo1.tl)=2.55
+.nodeset v(xdut.xservo1.vgp)=1.65 v(xdut.xservo1.vgn)=1.65 v(xdut.xservo1.hp)=1.65 v(xdut.xservo1.hn)=1.65
+.nodeset v(xdut.xservo2.oa)=1.65 v(xdut.xservo2.ob)=1.65 v(xdut.xservo2.cmx)=1.65 v(xdut.xservo2.tl)=2.55
+.nodeset v(xdut.xservo2.vgp)=1.65 v(xdut.xservo2.vgn)=1.65 v(xdut.xservo2.hp)=1.65 v(xdut.xservo2.hn)=1.65
 * The leak sits some 100 dB below channel 1, so the step must stay short between the divider's
 * edges: with a 1 us maximum step the analog part of the split read about -69 dB at tt, with
 * 50 ns -96.5 dB, and the whole block with its own divider at 20 ns gives -107.1 dB.

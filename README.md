@@ -45,7 +45,7 @@ make test
 | blocks/primitives/ | the schematics and generator of the signed-off primitive cells |
 | blocks/ota_input_stage/ | the OTA's NMOS and PMOS input pairs |
 | blocks/ccia/, blocks/chopper/, blocks/divider/, blocks/pseudo_resistor/ | the CCIA's top schematic and symbol and its sub-cells, each with the netlist xschem writes |
-| benches/ccia/, benches/divider/, benches/fft.py | the CCIA's tone, xtalk and noise benches, the two-part runner, the crossings and run-time tables, the design run with an ideal divider, the divider's own bench, and the coherent FFT |
+| benches/ccia/, benches/divider/, benches/fft.py | the CCIA's tone, xtalk, offset, noise and servo benches, the runner that replays the divider and the power-on reset, the crossings and run-time tables, the design run with an ideal divider, the divider's own bench, and the coherent FFT |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, with tests/cases for inputs we write and tests/faults for planted bugs |
 | doc/ | the design review table and engineering notes (sizing, supply rejection, CCIA and VGA rules) |
@@ -56,11 +56,11 @@ blocks/ccia/design_table.md gives every budget of the plan at tt, ss_cold and ff
 
 ## OTA
 
-The OTA (blocks/ota/ota.sch) is a fully differential, cascoded current-reuse amplifier with a continuous-time CMFB, a constant-gm bias on rppd with its start-up, and its own common-mode reference. doc/ota_table.md gives every figure at tt, ss_cold and ff_hot beside the sizing's, from `make benches`, with the headroom, common mode and gain also measured with Y held at its full swing of ±0.2 V per side. Every row with a limit is met but one listed miss: an electrode offset of 20 mV clips Y, because the DC servo loop that doc/ccia.rst asks for is not built yet. It draws 24.1 µA from AVDD at ff_hot, its loop has 88° of phase margin in the CCIA's feedback, and channel 1's closed-loop gain is within 0.2 dB of 40 dB, also for an 8 mV step across the whole swing. The least headroom at the swing is 47.5 mV (the NMOS input at ss_cold). doc/ota.rst describes the circuit and what the benches found.
+The OTA (blocks/ota/ota.sch) is a fully differential, cascoded current-reuse amplifier with a continuous-time CMFB, a constant-gm bias on rppd with its start-up, and its own common-mode reference. doc/ota_table.md gives every figure at tt, ss_cold and ff_hot beside the sizing's, from `make benches`, with the headroom, common mode and gain also measured with Y held at its full swing of ±0.2 V per side. Every row with a limit is met but one listed miss: on its own, an electrode offset of 20 mV clips Y, which the CCIA's DC servos are there to prevent. It draws 24.1 µA from AVDD at ff_hot, its loop has 88° of phase margin in the CCIA's feedback, and channel 1's closed-loop gain is within 0.2 dB of 40 dB, also for an 8 mV step across the whole swing. The least headroom at the swing is 47.5 mV (the NMOS input at ss_cold). doc/ota.rst describes the circuit and what the benches found.
 
 ## CCIA
 
-The CCIA's schematic (blocks/ccia/ccia.sch) holds the divider (long-channel static flip-flops), two input and two output choppers, Cin and the T-bridges as repeated 100 fF cap_cmim units, the OTA, and pseudo-resistors for the DC levels of S and M. `signoff run signoff/ccia.toml` runs three benches on it: tone (200 Hz) and xtalk (500 Hz on channel 1), each simulated as a divider part and an analog part that replays the divider's outputs (benches/ccia/partition.py), and noise (benches/ccia/noise.sp, `.noise` at 10 kHz with RSTN low). On the schematic, gain_ch1 and gain_ch2 (39.69 dB to 39.78 dB), noise_ch1 and noise_ch2 (39.97 to 50.08 nV/√Hz), crosstalk (−94.8 dB to −103.0 dB; the whole block with its own divider gives −107 dB at tt), mismatch_corners and supply_current (24.1 µA at ff_hot) are met at every corner, and the c3_halved and f2_is_3f1 faults are caught. The 40 mismatch samples miss their row, because the benches start S at 1.65 V and the OTA's own offset then holds Y out of its range. doc/ccia.rst describes the block and the split, doc/ccia_runtimes.md the run times and doc/ccia_crossings.md the corner crossings. With the divider replaced by ideal sources, `python3 benches/ccia/ideal_divider.py` gives the analog path's figures in doc/ccia_ideal_divider.md.
+The CCIA's schematic (blocks/ccia/ccia.sch) holds the divider (long-channel static flip-flops), two input and two output choppers, Cin and the T-bridges as repeated 100 fF cap_cmim units, the OTA, pseudo-resistors for the DC levels of S and M, a DC servo per channel (blocks/servo, with its bias in blocks/servo_bias) and the power-on reset (blocks/por), which holds the OTA in unity gain and M on S after AVDD rises and counts the servos' fast-settling window in f1 periods. `signoff run signoff/ccia.toml` runs four benches on it: tone (200 Hz), xtalk (500 Hz on channel 1) and offset (the tone bench with 50 mV on either channel or both), each simulated with the divider and the reset replayed from their own short runs (benches/ccia/partition.py), and noise (benches/ccia/noise.sp, `.noise` at 10 kHz with RSTN low). On the schematic the gain, noise, crosstalk, mismatch_corners and supply_current rows are met at every corner with both servos, and the c3_halved and f2_is_3f1 faults are caught (figures in signoff/pending and doc/ccia.rst). The offset rows are judged and missed: with 50 mV on both channels the gains hold, with 50 mV on one channel alone the servos do not capture it. The servo's own figures (time constant, noise at 10 Hz, supply rejection) come from benches/ccia/servo.sp and servo_psrr.sp. doc/ccia.rst describes the block and the split, doc/ccia_runtimes.md the run times and doc/ccia_crossings.md the corner crossings. With the divider replaced by ideal sources, `python3 benches/ccia/ideal_divider.py` gives the analog path's figures in doc/ccia_ideal_divider.md.
 
 ## Cells
 
@@ -73,4 +73,4 @@ The figures are from `make signoff` on 2026-12-23 (report in build/signoff/primi
 | cc_pair_p | two sg13_hv_pmos of w = 20 µm, l = 2 µm, ng = 4, in two rows (AB over BA) with dummies, n-well with a closed n+ tap ring, p+ ring | pass | pass | pass | 511.0 |
 | ota_input_stage | the NMOS pair (w = 176 µm, l = 1 µm, ng = 32) and the PMOS pair (w = 144 µm, l = 1 µm, ng = 16), each in two rows of four units (AB AB over BA BA), in one p+ ring | pass | pass | pass | 2621 |
 
-`signoff run signoff/primitives.toml` ends `SIGNOFF OPEN`: the cap_ratio row waits for the cap array and the shield_strip_removed fault for the shielded route. `signoff run signoff/ccia.toml` ends `SIGNOFF OPEN`: the CCIA has a schematic but no layout, so every row stays pending, those met on the schematic with their figures, and the quiet bench, the servo, the Verilog-A model and two faults are not built yet. signoff/pending gives each reason.
+`signoff run signoff/primitives.toml` ends `SIGNOFF OPEN`: the cap_ratio row waits for the cap array and the shield_strip_removed fault for the shielded route. `signoff run signoff/ccia.toml` ends `SIGNOFF OPEN`: the CCIA has a schematic but no layout, so every row stays pending, those met on the schematic with their figures, the offset rows are missed, and the quiet bench, the recovery run, the Verilog-A model and two faults are not built yet. signoff/pending gives each reason.
