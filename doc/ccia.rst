@@ -154,6 +154,8 @@ Figures on the schematic from local runs of benches/ccia/partition.py, one per c
 
 These runs had reltol = 2·10⁻³. The benches now have 5·10⁻³, which at tt moves both gains by +0.004 dB against 2·10⁻³ and by +0.007 dB against the default of 10⁻³ (39.7515 dB), and takes about a third off the run. abstol is 10⁻¹², because at 10⁻¹⁵ the servos' femtoampere nodes tripled the Newton iterations for the same gains to 10⁻⁴ dB.
 
+The transient operating point of the tone and offset decks is not yet robust. In the .ci/run of commit a60e6e5 the nominal tone run at tt stopped with "Transient op failed, timestep too small", as did 3 of the 40 mismatch samples and the offset case ch1_plus at ss_cold in a local signoff run of commit 6ef32f9, whose other 37 samples gave channel 1 gains of 39.74 dB to 39.78 dB and (G1 − G2)/G1 within ±0.25 %. The decks now use gear integration, which finished the transient operating point of the failing tt deck and of mismatch sample 1 (20 µs runs), but no full run has checked the figures or the run time with it.
+
 The offset bench (benches/ccia/offset.sp, run by offset.py) is the tone bench with 50 mV on channel 1, on channel 2 and on both, at both signs. It prints both gains and Y's largest excursion from 1.65 V on each side for every case, and fails when a case did not run. In a local run at tt the servos captured the offset only when both channels carried it:
 
 .. list-table::

@@ -37,7 +37,10 @@ Alp2 %vd(out2p out2n) lp2 lowpass
 * slow resistors carry femtoamperes, and with abstol at 1e-15 the Newton steps took three times
 * as many iterations for the same gains to the fourth decimal. reltol at 5e-3 moves the gains by
 * 0.007 dB at tt and takes a third off the run, which CI needs (doc/ccia.rst).
-.options gmin=1e-18 abstol=1e-12 reltol=5e-3
+* With the trapezoidal rule the transient operating point failed with "Timestep too small" at tt
+* and in some mismatch samples; gear integration finished it on both decks that failed. No full
+* run has checked the figures with gear yet (doc/ccia.rst).
+.options gmin=1e-18 abstol=1e-12 reltol=5e-3 method=gear
 .ic v(xdut.rp)=1.65 v(xdut.rn)=1.65 v(xdut.xpor.p)=0
 * The servos' bias runs at picoamperes and their integrators meet the outputs through 5e12 Ohm,
 * so the operating point needs a start on each of these nodes.
