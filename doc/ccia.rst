@@ -58,8 +58,8 @@ The kit's PSP103 build and ngspice 45 do not carry a fast latch through a clock 
 A 6 ms run of the whole block at a 20 ns step would take well over ten minutes, and the 640 kHz clock alone sets most of the time points of a tone run. The tone and xtalk benches therefore simulate the block in two parts (benches/ccia/partition.py, a command bench of signoff/ccia.toml):
 
 * The divider part runs the divider cell of the netlist under test, loaded by the four choppers with their analog terminals at 1.65 V, from CLK and RSTN as the bench deck gives them, for 152 CLK periods after RSTN rises, with a 20 ns maximum step. At sf_cold its operating point failed by every method until SPARSE's pivot bounds were lowered (pivtol = 10⁻³⁰, pivrel = 10⁻⁶), as in the noise bench.
-* The period P of the outputs is read from two like edges of C1S and must be a whole number of CLK periods. The repeat starts in the middle of the first long edge-free stretch after the first edge (within 90 % of the longest, on a 0.5 ns grid). Every output edge after that start must come again P later within 2 ns, and every edge after the first P must have come P earlier, or the run fails.
-* The analog part runs the bench deck on the same netlist with the divider cell replaced by PWL sources that replay each output, each edge as its 10 %, 50 % and 90 % crossings on the 0.5 ns grid, repeated from the start with ngspice's r=. Their levels scale with v(DVDD). A replay in which both NMOS or both PMOS switches of one chopper side could conduct at once is refused. CLK is held still there, because nothing but the divider reads it.
+* The period P of the outputs is read from two like edges of C1S and must be a whole number of CLK periods. The repeat starts in the middle of the first long edge-free stretch after the first edge (within 90 % of the longest, on the replay's 5 ns grid). Every output edge after that start must come again P later within 2 ns, and every edge after the first P must have come P earlier, or the run fails.
+* The analog part runs the bench deck on the same netlist with the divider cell replaced by PWL sources that replay each output, each edge as one straight ramp through its 50 % crossing, as steep as the recorded edge between 10 % and 90 %, on a 5 ns grid that merges the breakpoints of neighbouring edges (the 50 % crossings move by 2.1 ns at most), repeated from the start with ngspice's r=. Their levels scale with v(DVDD). A replay in which both NMOS or both PMOS switches of one chopper side could conduct at once is refused. CLK is held still there, because nothing but the divider reads it.
 * The record is made once per corner, divider and bench clock, and shared by every run that needs it (build/partition, under a lock). A mismatch sample shares its corner's nominal record unless ``--own-divider`` is given. The f2_is_3f1 fault changes the divider cell, so its record is its own.
 
 The noise bench is a plain deck: RSTN is held low and the divider sits in its reset state at the operating point.
@@ -105,7 +105,7 @@ benches/ccia/noise.sp runs ``.noise`` from each channel's differential input to 
 * At ss_cold the long-channel divider in reset leaves pivots below SPARSE's defaults, and every operating-point method failed, with the divider alone as well. pivtol = 10⁻³⁰ and pivrel = 10⁻⁶ let it converge at every corner, and the tt figure does not move (45.1157 nV/√Hz either way). KLU converges too, but ngspice runs no ``.noise`` with it.
 * signoff warns that a fully-on switch of another kit reads negative thermal noise. The kit's sg13_hv switches here do not: every chopper switch's noise is 4kT·R_on within 1 %, and no figure is negative or NaN.
 
-Before the servos the figures were 45.12 nV/√Hz at tt, 39.97 at ss_cold and 50.08 at ff_hot, both channels (signoff run signoff/ccia.toml). With them, local runs of the bench give 46.21 at tt, 40.95 and 41.90 at ss_cold and 51.99 at ff_hot. Chp and the reset switches add some 50 fF to each S, which raises the noise gain by about 2 %. The servos' picoampere bias and their 5 TΩ input resistors left the operating point without a start, so the bench sets nodes of the servos and their bias, puts noiseless 3 GΩ resistors across each servo's common-mode sense and from each servo output to its 1.65 V, and falls back on a transient operating point of 150 µs with gear integration, which runs past the power-on reset's release. At tt and ff_hot the operating point converges, at ss_cold the transient one is used. At ff_hot it leaves both servos' outputs at 3.19 V although they are held at reset, and at ss_cold at 3.24 V, with the replica bias at 0.03 V, so the two channels differ by 2 %. These are listed misses of the bench, not of the circuit: the servos' noise at 10 kHz is some 1 nV/√Hz at the input either way. tests/test_noise.py compares the tt figure with the OTA's input noise from doc/ota_table.md times the noise gain, plus the pseudo-resistors: 44.4 nV/√Hz by hand.
+Before the servos the figures were 45.12 nV/√Hz at tt, 39.97 at ss_cold and 50.08 at ff_hot, both channels (signoff run signoff/ccia.toml). With them, local runs of the bench give 46.21 at tt, 40.95 and 41.90 at ss_cold and 51.99 at ff_hot. Chp and the reset switches add some 50 fF to each S, which raises the noise gain by about 2 %. The servos' picoampere bias and their 5 TΩ input resistors left the operating point without a start, so the bench sets nodes of the servos and their bias, puts noiseless 3 GΩ resistors across each servo's common-mode sense and from each servo output to its 1.65 V, and falls back on a transient operating point of 150 µs with gear integration, which runs past the power-on reset's release. At tt and ff_hot the operating point converges, at ss_cold the transient one is used. At ff_hot it leaves both servos' outputs at 3.19 V although they are held at reset, and at ss_cold at 3.24 V, with the replica bias at 0.03 V, so the two channels differ by 2 %. These are listed misses of the bench. Whether the servos' state changes the 10 kHz figure beyond the 2 % between the channels was not measured. tests/test_noise.py compares the tt figure with the OTA's input noise from doc/ota_table.md times the noise gain, plus the pseudo-resistors: 44.4 nV/√Hz by hand.
 
 Electrode offset
 ----------------
