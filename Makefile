@@ -25,7 +25,7 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-SCHEMATICS = ota chopper divider pseudo_resistor servo servo_bias por ccia
+SCHEMATICS = ota chopper input_chopper divider pseudo_resistor servo servo_bias por ccia
 
 # xschem needs a ~/.xschem, which a fresh HOME lacks. Our own symbols are found as
 # CELL/CELL.sym under blocks/. The netlist's path comments are dropped, so the file

@@ -16,8 +16,8 @@ Schematic
      - blocks/divider (XDIV)
      - static flip-flops in sg13_hv devices on DVDD, l = 2 µm (see below)
    * - input choppers
-     - blocks/chopper (XCHI1, XCHI2)
-     - four transmission gates, NMOS w = 2 µm, PMOS w = 4 µm, PMOS wells on DVDD
+     - blocks/input_chopper (XCHI1, XCHI2)
+     - four transmission gates, NMOS w = 2 µm, PMOS w = 4 µm, PMOS wells on DVDD, each half of the chopper on drives of its own from the reset
    * - Cin
      - 10 cap_cmim units of 8.11 µm a side and channel (XCIN1P0 to XCIN2N9)
      - the top plate faces S, the bottom plate the chopper
@@ -32,7 +32,13 @@ Schematic
      - see below
    * - output choppers
      - blocks/chopper (XCHO1, XCHO2)
-     - the same cell; the divider opens every switch for the hold
+     - the divider opens every switch for the hold
+   * - DC servos
+     - blocks/servo (XSERVO1, XSERVO2), blocks/servo_bias (XSERVOBIAS)
+     - see "Electrode offset"
+   * - reset
+     - blocks/por (XPOR), and the switches XSUP, XSUN (S on Y), XSRP, XSRN (R on S), XSMP, XSMN (M on S)
+     - see "The reset sequence"
 
 Every capacitor is a repeated instance of the one unit, and konlay's floating-net check finds no net of the CCIA without a DC path to a port (tests/test_ccia.py). It flags M when the M to S pseudo-resistor is taken out.
 
@@ -44,11 +50,11 @@ The first tone run of the schematic, with an ideal divider, gave 38.7 dB instead
 The operating point
 -------------------
 
-S, M and R reach the rest of the circuit only through pseudo-resistors of 10¹³ Ω and more. ngspice's operating point then leaves them wherever its current tolerance stops it: in one run M sat at 0.38 V while S sat at 1.61 V, and the gain collapsed because the M to S pseudo-resistor conducted with 1.2 V across it. The benches first started these six nets at 1.65 V with ``.ic``. The power-on reset now joins S to Y and M to S at the operating point, so only R, the middle of each Y to S path, still starts at 1.65 V.
+S, M and R reach the rest of the circuit only through pseudo-resistors of 10¹³ Ω and more, so an operating point leaves them wherever the solver's current tolerance stops it. In one early run M sat at 0.38 V while S sat at 1.61 V, and the gain collapsed because the M to S pseudo-resistor conducted with 1.2 V across it.
 
-With 1 TΩ ideal returns in place of the pseudo-resistors, S settles 63 mV above Y. Some current of about 60 fA leaves S, and across 3·10¹³ Ω at tt it would move S far from Y's level in steady state. We have not found its source yet. It matters for the servo and the reset, not for a 6 ms bench that starts at the right level.
+The transient benches (tone, xtalk, offset) therefore need no operating point. Each starts from the discharged state with ``uic``, with AVDD, DVDD and the inputs' common mode rising from 0 V in 10 µs, and the reset state joins S to Y, R to S and M to S until the servos' window (see "The reset sequence"). No node of the block gets an initial condition or a node set. A PWL source without a load puts a breakpoint every 0.1 µs while the supplies rise, because with none the step collapsed ("Timestep too small") near 4 µs at tt and 7 µs at ss_cold, and with 0.2 µs between breakpoints near 5.5 µs in the offset case ch1_plus at ss_cold. The same decks also carry SPARSE's lowered pivot bounds, as the divider part does.
 
-Starting S at 1.65 V on both sides is right only for an OTA without offset. In the 40 mismatch samples of the tone bench, channel 1's gain lies between 14.6 and 39.7 dB (median 27.0 dB), and only 2 samples keep it within the row. In sample 1, Y starts at 1.20 V and 2.47 V with S held at 1.65 V on both sides, so the OTA's own offset times its open-loop gain puts Y far outside the 0.2 V it may swing, and it stays there for the whole run (a rerun of that sample's analog deck with Y and S saved, kept out of the repository). The mismatch row therefore stays open: 3σ of (G1 − G2)/G1 is 7.47 % against 1.5 % in the clean-clone .ci/run of commit e2f3d8b (7.41 % in an earlier local signoff run, whose samples gave the gains above). The power-on reset of the next issue joins S to Y during the reset (R15), which starts S at the OTA's own level.
+With 1 TΩ ideal returns in place of the pseudo-resistors, S settles 63 mV above Y. Some current of about 60 fA leaves S, and across 3·10¹³ Ω at tt it would move S far from Y's level in steady state. We have not found its source yet.
 
 Simulating the divider
 ----------------------
@@ -62,7 +68,7 @@ A 6 ms run of the whole block at a 20 ns step would take well over ten minutes, 
 * The analog part runs the bench deck on the same netlist with the divider cell replaced by PWL sources that replay each output, each edge as one straight ramp through its 50 % crossing, as steep as the recorded edge between 10 % and 90 %, on a 5 ns grid that merges the breakpoints of neighbouring edges (the 50 % crossings move by 2.1 ns at most), repeated from the start with ngspice's r=. Their levels scale with v(DVDD). A replay in which both NMOS or both PMOS switches of one chopper side could conduct at once is refused. CLK is held still there, because nothing but the divider reads it.
 * The record is made once per corner, divider and bench clock, and shared by every run that needs it (build/partition, under a lock). A mismatch sample shares its corner's nominal record unless ``--own-divider`` is given. The f2_is_3f1 fault changes the divider cell, so its record is its own.
 
-The noise bench is a plain deck: RSTN is held low and the divider sits in its reset state at the operating point.
+The noise bench holds RSTN low, so the divider sits in its reset state and is simulated whole.
 
 With the divider in the netlist, the f2_is_3f1 fault (tests/faults/f2_is_3f1.patch, written by tests/faults/f2_is_3f1.py) adds a modulo-3 counter of f2 edges and clocks the last toggle stage from it. Its divider part gives f1 edges every 48.00 CLK periods, each on an f2 edge, and its period is 150 µs.
 
@@ -76,12 +82,12 @@ What the split leaves out:
 Run time
 --------
 
-doc/ccia_runtimes.md gives the time of every ngspice run of ``signoff run signoff/ccia.toml`` in a clean-clone ``.ci/run`` of commit e2f3d8b on 2 cores (``taskset -c 0,1``), written by ``python3 benches/ccia/runtimes.py build/signoff/ccia/spec --out doc/ccia_runtimes.md``. That .ci/run took 2403 s in all: 1807 s for the specification's rows, 516 s for the faults and 46 s for the tests. The 40 mismatch samples of the tone bench take 2944 s of one thread, most of the total.
+doc/ccia_runtimes.md gives the time of every ngspice run of ``signoff run signoff/ccia.toml``, written by ``python3 benches/ccia/runtimes.py build/signoff/ccia/spec --out doc/ccia_runtimes.md`` from the run it names. The local ``make signoff`` of this issue's tree took 3562 s on 8 cores, of which the faults took 1851 s, against 2490 s for the whole clean-clone .ci/run of commit 02adef3 on the same machine. What the reset sequence added: the reset part runs 13 divider periods of a cell of some 330 devices (about 300 s a corner, and more for the f2_is_3f1 fault, whose f1 period is 150 µs), each transient run is 0.5 ms longer because the tones start at 1 ms, and an offset case takes 114 s to 165 s. Cutting the CCIA's sign-off to CI's hour on two cores is issue 19.
 
 Corner crossings
 ----------------
 
-doc/ccia_crossings.md gives the tone, xtalk and noise rows at ss MOS with bcs passives and ff MOS with wcs passives, and at sf and fs MOS with typical passives, each at −40 °C and 85 °C (``python3 benches/ccia/crossings.py``, outside CI). Every binding row that these benches judge is met at every crossing: the gains lie between 39.72 dB and 39.77 dB, noise between 37.6 and 52.6 nV/√Hz (the highest at ss_bcs_hot), crosstalk between −92.1 dB and −97.9 dB (with the xtalk bench's 50 ns step, below), mismatch_corners within 0.063 % and the AVDD current at 24.2 µA at most (ss_bcs_hot). The first run of the table failed at sf_cold, where the divider part's operating point failed; the pivot bounds above mended it, and the run after that is the one in the table. Each crossing makes its own divider record.
+The crossings below are of the block before the servos and were not rerun for this design. doc/ccia_crossings.md gives the tone, xtalk and noise rows at ss MOS with bcs passives and ff MOS with wcs passives, and at sf and fs MOS with typical passives, each at −40 °C and 85 °C (``python3 benches/ccia/crossings.py``, outside CI). Every binding row that these benches judge is met at every crossing: the gains lie between 39.72 dB and 39.77 dB, noise between 37.6 and 52.6 nV/√Hz (the highest at ss_bcs_hot), crosstalk between −92.1 dB and −97.9 dB (with the xtalk bench's 50 ns step, below), mismatch_corners within 0.063 % and the AVDD current at 24.2 µA at most (ss_bcs_hot). The first run of the table failed at sf_cold, where the divider part's operating point failed; the pivot bounds above mended it, and the run after that is the one in the table. Each crossing makes its own divider record.
 
 Crosstalk on the schematic
 --------------------------
@@ -95,102 +101,306 @@ The leak from channel 1 to channel 2 sits some 100 dB below channel 1's output, 
 benches/ccia/xtalk.sp therefore has a 50 ns maximum step, which takes an xtalk run from about 31 s to 87 s. With it the records of the .ci/run of e2f3d8b give −96.5 dB at tt, −94.8 dB at ss_cold and −103.0 dB at ff_hot. The remaining gap to the whole block (−96.5 dB against −107.1 dB at tt) is the split's and the step's; both meet the crosstalk row and its stretch row. Channel 1's 500 Hz output in the whole run is 0.06 dB below the split's with the 1 µs step (0.1930 V against 0.1943 V). The tone bench keeps its 1 µs step, because its rows are 0.25 dB wide or more and a 50 ns step would triple the 40 mismatch samples' time; no whole tone run has been made (about 80 minutes on one thread).
 
 
+With the servos at work and the reset sequence, ``signoff sim signoff/ccia.toml xtalk --schematic`` gives −99.3 dB at tt, −89.2 dB at ss_cold and −81.1 dB at ff_hot. The xtalk deck now uses gear integration, because with the trapezoidal rule the run stopped at 3.79 ms at ss_cold. The same stop came back with gear until the reset's replayed drives of the input choppers were moved half a grid step off the divider's: each replay repeats over its own r= and length, their floating-point periods differed by some 10⁻²⁰ s, and breakpoints that fell on one moment drifted 6·10⁻²⁰ s apart. The rise at ff_hot from −104.4 dB before the servos, and how to close it, is issue 18.
+
 The noise bench
 ---------------
 
-benches/ccia/noise.sp runs ``.noise`` from each channel's differential input to its output at 10 kHz with RSTN held low, so every chopper passes straight through, and benches/ccia/noise.py prints ch1_nv and ch2_nv. The run is void when any of the 16 switch drives sits between 0.3 V and 3.0 V at the operating point, or when a drive is not at its phase-0 rail.
+benches/ccia/noise.sp runs ``.noise`` from each channel's differential input to its output at 10 kHz with RSTN held low, so every chopper passes straight through, and benches/ccia/noise.py prints ch1_nv and ch2_nv. The run is void when any of the 32 switch drives (the divider's 16 and the reset's 16 of the input choppers) sits between 0.3 V and 3.0 V at the operating point, or when a drive is not at its phase-0 rail.
 
 * Every cap_cmim holds 55 mΩ in series, so S carries 21 branches of 18 S whose only way out is a pseudo-resistor of about 10⁻¹⁴ S, and Newton never settles. Noiseless 3 GΩ resistors across the six pseudo-resistors give S, M and R a DC path. Between 1 GΩ and 10 GΩ they move the figure by at most 0.03 nV/√Hz.
 * ngspice's fallback, an operating point by transient, left M near 0.35 V and gave 346 nV/√Hz. It is turned off, so a failed operating point fails the run.
 * At ss_cold the long-channel divider in reset leaves pivots below SPARSE's defaults, and every operating-point method failed, with the divider alone as well. pivtol = 10⁻³⁰ and pivrel = 10⁻⁶ let it converge at every corner, and the tt figure does not move (45.1157 nV/√Hz either way). KLU converges too, but ngspice runs no ``.noise`` with it.
 * signoff warns that a fully-on switch of another kit reads negative thermal noise. The kit's sg13_hv switches here do not: every chopper switch's noise is 4kT·R_on within 1 %, and no figure is negative or NaN.
 
-Before the servos the figures were 45.12 nV/√Hz at tt, 39.97 at ss_cold and 50.08 at ff_hot, both channels (signoff run signoff/ccia.toml). With them, local runs of the bench give 46.21 at tt, 40.95 and 41.90 at ss_cold and 51.99 at ff_hot. Chp and the reset switches add some 50 fF to each S, which raises the noise gain by about 2 %. The servos' picoampere bias and their 5 TΩ input resistors left the operating point without a start, so the bench sets nodes of the servos and their bias, puts noiseless 3 GΩ resistors across each servo's common-mode sense and from each servo output to its 1.65 V, and falls back on a transient operating point of 150 µs with gear integration, which runs past the power-on reset's release. At tt and ff_hot the operating point converges, at ss_cold the transient one is used. At ff_hot it leaves both servos' outputs at 3.19 V although they are held at reset, and at ss_cold at 3.24 V, with the replica bias at 0.03 V, so the two channels differ by 2 %. These are listed misses of the bench. Whether the servos' state changes the 10 kHz figure beyond the 2 % between the channels was not measured. tests/test_noise.py compares the tt figure with the OTA's input noise from doc/ota_table.md times the noise gain, plus the pseudo-resistors: 44.4 nV/√Hz by hand.
+Before the servos the figures were 45.12 nV/√Hz at tt, 39.97 at ss_cold and 50.08 at ff_hot, both channels (signoff run signoff/ccia.toml). The first servo's figures (46.21 to 51.99) came from operating points with its integrators latched at 3.19 V to 3.24 V and are struck.
+
+With the reset sequence no operating-point method reached the block's DC state by itself: gmin and source stepping failed at tt and ss_cold, the transient fallback of 100 µs to 150 µs failed at ss_cold, and where it finished at tt it left a state whose ``.ac`` passed nothing through the input chopper (the bench read 6·10¹¹ nV/√Hz). benches/ccia/noise.py therefore first settles the block by a transient from the discharged state, with RSTN low, the supplies rising in 10 µs as in the transient benches, the divider held in phase 0 and a 20 ns step, for 150 µs, past the power-on detector's release. Every node voltage at its end becomes a ``.nodeset`` of the bench deck, and an operating point that ngspice reaches only by its transient fallback voids the run. At ff_hot source stepping converges from that node set, and both channels read 51.99 nV/√Hz (``signoff sim signoff/ccia.toml noise --schematic``). At tt and ss_cold gmin and source stepping still fail from it and the run is void, so the noise rows have no figure there and stand in signoff/pending. A node set taken from a converged operating point does converge at once: at tt, from the operating point that followed a 200 µs transient fallback, the plain operating point took 6 s and gave 46.21 nV/√Hz on both channels (a deck outside the repository). The settling transient's end is not close enough to the DC state, whose pseudo-resistor nodes settle over seconds. An operating point without the fallback at every corner is issue 19. tests/test_noise.py compares the tt figure with the OTA's input noise from doc/ota_table.md times the noise gain, plus the pseudo-resistors, 44.4 nV/√Hz by hand, and is a listed miss while the bench is void at tt.
+
+With RSTN low the reset holds the integrators, and the servos' other reset switches (each virtual ground on its input, CMX on OB) stay open, because they close in the reset state only. Closed on RSTN low as well, they would tie each servo amplifier's output to a CCIA output, which is a change of the signal path.
 
 Electrode offset
 ----------------
 
-The input chopper sits ahead of Cin, so an electrode's DC offset is chopped and amplified like signal. Every chopper edge steps the input by twice the offset, and Y would have to swing by twice the gain times that. The OTA keeps its headroom only within 0.2 V of 1.65 V on each side of Y (blocks/ccia/design_table.md), so with full signal on both channels it tolerates about 1.7 mV of offset. The CCIA must accept ±50 mV on either channel, on both at once, and of either sign.
+The input chopper sits ahead of Cin, so an electrode's DC offset is chopped and amplified like signal. The OTA keeps its headroom only within 0.2 V of 1.65 V on each side of Y (blocks/ccia/design_table.md), so with full signal on both channels it tolerates about 1.7 mV of offset, and the CCIA must accept ±50 mV on either channel, on both at once, and of either sign.
 
 Each channel has a DC servo (blocks/servo), and both share one bias cell (blocks/servo_bias):
 
-* The integrator is a fully differential symmetrical OTA (PMOS pair 80/10, NMOS mirrors 2/40, PMOS sources 12.6/40) with C_int = 4 pF per side (one 51.6 µm cap_cmim). Its output common mode is sensed by two pseudo-resistors and two 25 fF units from each output to one node. The pseudo-resistor's current is odd in its voltage, so that node sits at the outputs' average for any swing, and a PMOS pair compares it with a local 1.65 V.
-* Its input resistor is one NMOS, w = 0.3 µm and l = 50 µm, in weak inversion at V_DS near 0. A replica NMOS 100/10 with its source on the local 1.65 V sets its gate from 2.5 pA, divided down from the OTA's bias. The resistance is about 4.7 TΩ at tt. Every device that touches the virtual ground is an NMOS, whose junctions leak some 1.5 fA at 85 °C against 50 fA to 500 fA for a PMOS in an AVDD well.
+* The integrator is a fully differential symmetrical OTA (PMOS pair 80/10, NMOS mirrors 2/40, PMOS sources 12.6/40) with C_int = 4 pF per side (one 51.6 µm cap_cmim). Its output common mode is sensed by two pseudo-resistors and two 25 fF units from each output to one node, CMX, which a PMOS pair compares with a local 1.65 V (VCML).
+* Its slow input resistor is one NMOS, w = 0.3 µm and l = 50 µm, in weak inversion at V_DS near 0, with its gate on RG. A replica NMOS of 152 fingers of 0.3/1 with its source on VCML sets RG from a current divided down from the OTA's bias. Every device that touches the virtual ground is an NMOS, whose junctions leak some 1.5 fA at 85 °C against 50 fA to 500 fA for a PMOS in an AVDD well.
 * The integrator runs continuously, so m1·m2 of the other channel's cross term averages out within every f1 period (R13).
-* Its output is chopped at f_i by a chopper cell of its own, on the input chopper's drives, and reaches S through Chp = 25 fF per side (one 4.03 µm unit, Cin/40), crossed so that the loop is negative.
-* A second NMOS of w = 1 µm and l = 1 µm per side is the fast-settling resistor, about 66 MΩ from a second replica at 0.4 nA. Its gate is joined to that replica during the fast-settling window and held at VSS outside it.
+* Its output is chopped at f_i by a chopper cell of its own, on the divider's drives of the input chopper, and reaches S through Chp = 25 fF per side (one 4.03 µm unit, Cin/40), crossed so that the loop is negative.
+* The fast-settling resistor is six sg13_hv_nmos of w = 0.3 µm and l = 10 µm in series per side (the kit's longest l), whose common gate FG is driven from DVDD by the reset: 3.3 V in the window, VSS outside it. With both ends near 1.65 V it sits in strong inversion and is linear enough over the window's swing (table below), where the weak-inversion device of the first design passed 0.19 nA one way and 51 µA the other at ±0.2 V (R19).
+* While the reset holds the integrators (RST), two switches short the C_int, and in the reset state (RS) three more join each virtual ground to its input and CMX to OB. Without the last three the input pair's gates rose with AVDD at power-up, the pair turned off, and the integrator latched with both outputs at 3.21 V to 3.24 V, which every earlier bench shows.
 
-The power-on reset (blocks/por) starts on AVDD: a 13.7 nA mirror of the OTA's bias charges 0.5 pF, and the reset holds until the charge passes an inverter's threshold, 55 µs at tt, 66 µs at ss_cold and 43 µs at ff_hot. While it holds, S is joined to Y on each side and M to S, so the OTA sits in unity gain and S starts at its own level with the OTA's offset in it (R15). The servos' integrators are held at reset (C_int shorted) while the reset holds or RSTN is low, so the noise bench sees the circuit in use with defined integrators (R14). After both release, three toggle stages count four f1 periods and end the fast-settling window. The counter's flip-flops are the divider's stage.
-
-The benches start the reset at the operating point with its timing capacitor discharged (``.ic``). The tone and xtalk benches start their tones at 0.5 ms, after the window, and take their window from 1.5 ms. Before its start a cosine source holds its peak, which the servo would capture as an offset, so a step source holds channel 2 at the common mode until then.
-
-The split replays the reset like the divider. Its part runs the reset, the replayed divider and the OTA that biases it for 1.2 ms with gear integration at the divider's 20 ns step. With the trapezoidal rule it rang across the reset's own release, which is not a breakpoint, and flipped the counter's flip-flops at once. The reset's outputs are replayed once and then held, and an output that still moves in the last 40 % of the part voids the record.
-
-Figures on the schematic from local runs of benches/ccia/partition.py, one per corner, before the .ci/run:
+The servo bias starts within the reset (R18). The replica's gate RG sees picoamperes, so while the power-on detector holds (its signal PU, on AVDD) a source follower lifts RG and a current sink pulls PB low, so that RG starts above its level and the replica bleeds it down. benches/ccia/startup.py runs the bias, the reset, both servos and the OTA that biases them with AVDD, DVDD and RSTN rising in 10 µs and CLK held still, and gives the time from which each node stays within 5 % of its DC level, from an operating point of the same circuit with the supplies up (``signoff sim signoff/ccia.toml startup --schematic``):
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - node, µs from AVDD's rise
      - tt
      - ss_cold
      - ff_hot
-   * - gain_ch1 / gain_ch2, dB
-     - 39.754 / 39.755
-     - 39.782 / 39.783
-     - 39.704 / 39.705
-   * - (G1 − G2)/G1, %
-     - −0.009
-     - −0.010
-     - −0.013
-   * - THD of channel 1, dB
-     - −70.2
-     - −70.2
-     - −69.0
-   * - AVDD current, µA
-     - 20.35
-     - 14.98
-     - 26.60
+   * - power-on detector's release
+     - 52.3
+     - 61.2
+     - 43.3
+   * - VBP (the OTA's bias)
+     - 9.8
+     - 9.8
+     - 9.7
+   * - VCML and NV3
+     - 11.5
+     - 13.0
+     - 23.8
+   * - NV1
+     - 10.2
+     - 11.1
+     - 8.8
+   * - NB
+     - 7.2
+     - 7.5
+     - 6.8
+   * - PB
+     - 52.3
+     - 61.1
+     - 43.3
+   * - PUB
+     - 52.5
+     - 61.4
+     - 43.5
+   * - RG
+     - 60.0
+     - 68.7
+     - 53.1
+   * - margin to the earliest end of the reset state
+     - 92.3
+     - 92.5
+     - 90.2
 
-These runs had reltol = 2·10⁻³. The benches now have 5·10⁻³, which at tt moves both gains by +0.004 dB against 2·10⁻³ and by +0.007 dB against the default of 10⁻³ (39.7515 dB), and takes about a third off the run. abstol is 10⁻¹², because at 10⁻¹⁵ the servos' femtoampere nodes tripled the Newton iterations for the same gains to 10⁻⁴ dB.
+The reset state holds at least one whole f1 period (100 µs) after the power-on detector releases (below), so every node comes within 5 % of its DC level 90 µs or more before the reset state ends. The integrator outputs and CMX sit within 5 % from 9.6 µs on.
 
-The transient operating point of the tone and offset decks is not yet robust. In the .ci/run of commit a60e6e5 the nominal tone run at tt stopped with "Transient op failed, timestep too small", as did 3 of the 40 mismatch samples and the offset case ch1_plus at ss_cold in a local signoff run of commit 6ef32f9, whose other 37 samples gave channel 1 gains of 39.74 dB to 39.78 dB and (G1 − G2)/G1 within ±0.25 %. The decks now use gear integration, which finished the transient operating point of the failing tt deck and of mismatch sample 1 (20 µs runs), but no full run has checked the figures or the run time with it.
-
-The offset bench (benches/ccia/offset.sp, run by offset.py) is the tone bench with 50 mV on channel 1, on channel 2 and on both, at both signs. It prints both gains and Y's largest excursion from 1.65 V on each side for every case, and fails when a case did not run. In a local run at tt the servos captured the offset only when both channels carried it:
+``signoff sim signoff/ccia.toml fast_resistor --schematic`` measures the fast resistor from the servo's own netlist (benches/ccia/fast_resistor.py), at 0 V across it and at ±0.25 V with one end at 1.65 V and its gate at 3.3 V:
 
 .. list-table::
    :header-rows: 1
 
-   * - case
+   * - fast resistor, MΩ
+     - tt
+     - ss_cold
+     - ff_hot
+   * - R at 0 V
+     - 2.58
+     - 2.65
+     - 2.55
+   * - R at +0.25 V
+     - 3.43
+     - 3.81
+     - 3.21
+   * - R at −0.25 V
+     - 2.05
+     - 1.98
+     - 2.10
+
+The resistance is 25 % to 44 % higher at +0.25 V than at 0 V: the end at 1.65 V is then the source, and with the gate at 3.3 V and the bulk at VSS its V_DSsat is only about 0.55 V, whatever the device's size. The plan's own figures (8.3 MΩ to 9.8 MΩ at 0 V, 6.9 MΩ to 11.9 MΩ at ±0.25 V) span the same range. tests/test_fast_resistor.py compares R at 0 V with 1/(gm + gmb + gds) from the gm/ID table at the same bias, scaled by W/L, within 30 % (1.05 times the simulated figure at tt for the ten-device chain that the sizing started from).
+
+The reset sequence
+------------------
+
+The power-on reset (blocks/por) starts on AVDD: a mirror of the OTA's bias charges 0.5 pF, and the power-on detector holds until the charge passes an inverter's threshold, 52 µs at tt, 61 µs at ss_cold and 43 µs at ff_hot after AVDD starts to rise (startup bench). The rest of the cell is DVDD logic in l = 2 µm devices like the divider's: a ripple counter of four toggle stages on C1X, which the detector or RSTN low clears, four latches and the gates below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - starts
+     - S
+     - M
+     - input choppers
+     - integrators
+     - fast resistor
+   * - power-on reset
+     - AVDD's rise
+     - on Y, R on S
+     - on S
+     - both plates of each channel on IN_iP
+     - held
+     - off
+   * - RSTN low
+     - RSTN's fall
+     - free
+     - free
+     - phase 0, frozen by the divider
+     - held
+     - off
+   * - reset state
+     - the later of the detector's release and RSTN's rise
+     - on Y, R on S
+     - on S
+     - both plates of each channel on IN_iP
+     - held
+     - off
+   * - window, gain 10
+     - the second fall of C1X after that
+     - free
+     - on S
+     - chopping
+     - integrating
+     - on
+   * - after the window
+     - the eighth fall of C1X
+     - free
+     - on S
+     - chopping
+     - integrating
+     - off
+   * - normal operation
+     - the end of the hold after the ninth fall of C1X
+     - free
+     - free
+     - chopping
+     - integrating
+     - off
+
+* The reset state ends on the second fall of C1X after the later of the two releases, so it lasts between one and two f1 periods, at least one whole period after the detector's release wherever that falls in the divider's cycle. A release by RSTN restarts the divider, so there the reset state lasts two periods (200 µs). The window then lasts six f1 periods, the fast resistor turns off, and M leaves S one period later (R20, R24).
+* M leaves S at the end of the output choppers' hold (the divider's O1SB and O1XB both high), 1.5 µs after a chopper edge. Released on the edge itself, M took the edge's transient on S with it: ±46 mV on M at tt with 50 mV on channel 1, and Y stood 0.4 V per side off its level afterwards.
+* In the reset state the P half of each input chopper closes both ways (AP to BP and AP to BN) and the N half opens, so both plates of a channel sit on IN_iP and each Cin holds the mean of its two phases without a differential charge (R23). The two inputs of a channel are never joined: the N half opens before the P half closes and closes after it opens, from two versions of the reset state four inverters apart, and the split refuses a replay in which a straight switch of one half and the crossed switch of the other could conduct together. Every one of the eight drives is a single NAND or NOR of a divider drive and the reset state, so each adds the same one gate delay in normal operation.
+* RSTN low changes nothing of the signal path but the divider's phase and the integrators' hold, so the noise bench sees the circuit in use.
+
+The split replays the reset like the divider. Its part runs the reset, the replayed divider and the OTA that biases it with the bench's own supply ramp, for 13 divider periods after RSTN rises, with gear integration at the divider's 20 ns step. An output that holds over the last two periods is replayed once and held. The input choppers' drives follow the divider, so each must repeat the divider's period over the last two, and its replay repeats its last period, on the divider's own repeat.
+
+Every transient bench starts its tones at 1 ms, after M has left S (about 0.92 ms), and voids its run, naming the node, when at the window's opening an integrator output lies within 0.3 V of a rail or a bias node (VCML, RG, PB, NB) more than 5 % from its level at the run's end, or when a bias node still moves by more than 1 % over the run's last millisecond (benches/ccia/servo_state.py, tests/test_servo_state.py).
+
+The offset bench
+----------------
+
+benches/ccia/offset.sp, run by offset.py, is the tone bench with 50 mV on channel 1, on channel 2 and on both, at both signs, present from the start so that the servos capture it in their window, as at power-up. For every case it prints both gains, Y's largest excursion per side in the window and after it, and the input offset that the window leaves, the mean differential output over the last f1 period of the window over the window's gain of 10 (the other channel's cross term sums to zero over every f1 period). It fails when a case did not run.
+
+The figures are from the local ``make signoff`` run of this issue's tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case, corner
      - gain_ch1, dB
      - gain_ch2, dB
-     - Y excursion, V
-   * - +50 mV on channel 1
-     - 15.87
-     - 12.83
-     - 0.96
-   * - −50 mV on channel 1
-     - 0.59
-     - 20.18
-     - 0.96
-   * - +50 mV on channel 2
-     - 11.90
-     - 17.30
-     - 0.94
-   * - −50 mV on channel 2
-     - 15.91
-     - 14.33
-     - 0.94
-   * - +50 mV on both
+     - Y in the window, V
+     - Y after it, V
+     - offset left, channel 1 / 2, µV
+   * - +50 mV on channel 1, tt
+     - 39.74
+     - 39.75
+     - 0.310
+     - 0.251
+     - 150 / 0
+   * - +50 mV on channel 1, ss_cold
+     - 39.76
+     - 39.78
+     - 0.307
+     - 0.264
+     - 171 / 0
+   * - +50 mV on channel 1, ff_hot
+     - 39.69
+     - 39.70
+     - 0.318
+     - 0.278
+     - 310 / -0
+   * - −50 mV on channel 1, tt
+     - 39.74
+     - 39.74
+     - 0.316
+     - 0.246
+     - -148 / -0
+   * - −50 mV on channel 1, ss_cold
+     - 39.78
+     - 39.77
+     - 0.308
+     - 0.273
+     - -169 / -0
+   * - −50 mV on channel 1, ff_hot
+     - 39.69
+     - 39.69
+     - 0.313
+     - 0.267
+     - -310 / -0
+   * - +50 mV on channel 2, tt
+     - 39.74
+     - 39.75
+     - 0.333
+     - 0.283
+     - -1 / 250
+   * - +50 mV on channel 2, ss_cold
+     - 39.77
+     - 39.81
+     - 0.332
+     - 0.287
+     - 0 / 318
+   * - +50 mV on channel 2, ff_hot
+     - 39.69
+     - 39.69
+     - 0.342
+     - 0.291
+     - -2 / 381
+   * - −50 mV on channel 2, tt
+     - 39.74
+     - 39.74
+     - 0.338
+     - 0.279
+     - 0 / -250
+   * - −50 mV on channel 2, ss_cold
+     - 39.77
+     - 39.75
+     - 0.334
+     - 0.282
+     - -0 / -320
+   * - −50 mV on channel 2, ff_hot
+     - 39.69
+     - 39.69
+     - 0.343
+     - 0.285
+     - 1 / -382
+   * - +50 mV on both, tt
+     - 39.74
+     - 39.76
+     - 0.606
+     - 0.398
+     - 151 / 250
+   * - +50 mV on both, ss_cold
+     - 39.76
+     - 39.81
+     - 0.685
+     - 0.408
+     - 173 / 320
+   * - +50 mV on both, ff_hot
+     - 39.67
+     - 39.64
+     - 0.543
+     - 0.402
+     - 302 / 383
+   * - −50 mV on both, tt
+     - 39.75
+     - 39.74
+     - 0.600
+     - 0.392
+     - -150 / -250
+   * - −50 mV on both, ss_cold
+     - 39.78
+     - 39.74
+     - 0.683
+     - 0.393
+     - -174 / -321
+   * - −50 mV on both, ff_hot
      - 39.68
-     - 39.86
-     - 0.33
-   * - −50 mV on both
-     - 39.83
-     - 39.63
-     - 0.34
+     - 39.69
+     - 0.542
+     - 0.347
+     - -309 / -381
 
-The offset rows therefore stay open, with these figures in signoff/pending. With one channel's offset the first servo's output swings between 0 and 2.75 V within the window instead of settling at 2 V, and the other servo, whose channel has no offset, drifts to 1.1 V in 6 ms. Both point at the window's loop: the fast resistor is current-limited at 0.4 nA once the clipped output puts more than a few U_T across it, and Y then stays clipped, so the other channel's cross term in OUT is no longer zero on average. A window that starts with a linear capture (the reset's unity gain held until the servos' first integration is in range) and a fast resistor that is not current-limited are the next attempt. Even where both gains hold, Y moves 0.33 V from 1.65 V against its 0.2 V.
+Every gain of every case lies within its row at every corner, the least 39.64 dB (channel 2, +50 mV on both, ff_hot). Two targets of the plan are missed and stay listed:
+
+* The window leaves 148 µV to 174 µV on channel 1 and 250 µV to 383 µV on channel 2 against 0.1 mV. The servo has settled by then (its output holds from about 600 µs on), so the figure is not the window's length but the integrator amplifier's DC gain: the output it must hold, Cin/Chp times the offset (2 V for 50 mV), needs its input to stand V_servo/A_int off zero, and OUT carries that. An A_int of about 62 dB at tt and 56 dB at ff_hot gives 2 V/(A_int·10) at the input, the figures above. After M leaves S the same input error stands at a gain of 100: the low-passed output of the offset cases sits 3.5 mV to 6.6 mV off zero at tt and 22 mV to 24 mV at ff_hot over the FFT window, against 0.7 mV in the tone bench, and only the slow loop (about 4 s at ff_hot) moves it. An integrator amplifier some 20 dB higher in gain at every corner (cascoded or stacked output devices within the 0.65 V to 2.65 V that its outputs must reach) is the fix, and it belongs with the recovery runs of issue 18, whose 10 mV at 1 s it decides.
+* Y moves 0.29 V to 0.34 V per side in the window with 50 mV on one channel and 0.49 V to 0.68 V with 50 mV on both, against 0.3 V. At a gain of 10 the offset alone is 0.25 V per side, and the two channels' offsets add in the phases in which their choppers agree, so 50 mV on both cannot stay within 0.3 V at a gain of 10. The rest is the spike at each chopper edge: the servo's chopper runs on the divider's drives and the input chopper one gate later on the reset's, so for a few nanoseconds S carries the servo's charge alone. With the servo's chopper on the reset's drives too, a 2 ms run of the case ch1_plus at tt (outside CI) took the spikes late in the window from 0.087 V to 0.054 V but left the window's peak at 0.31 V, so the design keeps the divider's drives there. The gains are met in every case.
 
 The servo's own figures
 -----------------------
@@ -205,43 +415,43 @@ benches/ccia/servo.sp closes each servo by a noiseless 10 pS transconductance fr
      - ss_cold
      - ff_hot
    * - τ_int, s
-     - 18.3
-     - 48.2
-     - 9.63
+     - 20.3
+     - 57.7
+     - 10.2
    * - τ_int·C_int per side, pF·s
-     - 73.1
-     - 212
-     - 34.7
+     - 81.2
+     - 254
+     - 36.9
    * - corner with gain_ch2 at 40.33 dB, Hz
-     - 0.023
-     - 0.0086
-     - 0.043
+     - 0.020
+     - 0.0072
+     - 0.040
    * - noise at 10 Hz, µV/√Hz, differential
      - 1.17
      - 0.91
      - 1.49
    * - of which the input resistors
-     - 0.36
-     - 0.18
+     - 0.35
+     - 0.16
      - 0.69
    * - the resistors over √(4kT/(τ_int·C_int))/(2πf)·√2
-     - 1.06
-     - 1.01
-     - 1.28
+     - 1.09
+     - 1.02
+     - 1.32
    * - supply rejection at 1 kHz with 2 V held, .ac, dB
-     - 94.2
-     - 81.7
+     - 94.3
+     - 81.9
      - 74.6
    * - the same by transient, dB
-     - 94.2
-     - 82.6
-     - 74.5
+     - 94.3
+     - 82.8
+     - 74.6
 
-The corner and τ_int·C_int meet their budgets at every corner, the latter by 2 % at ff_hot. The supply rejection is 26 dB or more above its 48 dB. The noise misses its 0.5 µV/√Hz: the resistors alone are within it, but the integrator amplifier's flicker noise adds about 1 µV/√Hz (the NMOS mirrors 0.5 µV each, the CMFB pair's outputs 0.4 µV, the input pair 0.3 µV at tt). Chopping the integrator's amplifier, or mirrors several times larger, would bring it down. At ff_hot the resistor's own noise is 28 % above 4kT·g, because some 10 fA of junction leakage flows through it and puts more than U_T across it. tests/test_servo.py runs both benches at tt and holds the noise ratio within 20 % and the two supply rejections within 3 dB.
+The corner and τ_int·C_int meet their budgets at every corner, the latter by 9 % at ff_hot. The supply rejection is 26 dB or more above its 48 dB. The new bias moved τ_int by +11 % at tt, +20 % at ss_cold and +6 % at ff_hot against the first design (18.3 s, 48.2 s and 9.63 s). servo_psrr.sp holds FG at 0 V, because with the fast resistor on for its first 300 µs the bench's stand-in loop was unstable. The noise misses its 0.5 µV/√Hz: the resistors alone are within it, but the integrator amplifier's flicker noise adds about 1 µV/√Hz (the NMOS mirrors 0.5 µV each, the CMFB pair's outputs 0.4 µV, the input pair 0.3 µV at tt). Chopping the integrator's amplifier, or mirrors several times larger, would bring it down. At ff_hot the resistor's own noise is 32 % above 4kT·g, because some 10 fA of junction leakage flows through it and puts more than U_T across it. tests/test_servo.py runs both benches at tt and holds the noise ratio within 20 % and the two supply rejections within 3 dB.
 
-No layout exists yet, so the area is an estimate from the drawn sizes: the two servos add 10,700 µm² of cap_cmim (C_int is 8 pF a servo) and about 6,900 µm² of gate area (the input pairs 3,200 µm², the output sources 2,000 µm², the replica 1,000 µm²), some 18,000 µm² before routing. On the plan's 25,000 µm² to 35,000 µm² for the rest, the block would come to 43,000 µm² to 53,000 µm², at or past its 50,000 µm² stretch row.
+No layout exists yet, so the area is an estimate from the drawn sizes: the two servos add 10,700 µm² of cap_cmim (C_int is 8 pF a servo) and about 6,900 µm² of gate area (the input pairs 3,200 µm², the output sources 2,000 µm², the replica 46 µm², the fast resistors 72 µm²), some 17,000 µm² before routing. On the plan's 25,000 µm² to 35,000 µm² for the rest, the block would come to 42,000 µm² to 52,000 µm², at or past its 50,000 µm² stretch row.
 
-Two things of the servo are not built: the recovery run (AVDD rising with 50 mV on channel 1, RSTN at once and 100 ms late, every output within 10 mV and Y within 20 mV of its level 1 s after RSTN), because one second of the block takes hours even in the split, and the quiet bench with offset.
+Two things of the servo are not built: the recovery runs (issue 18) and the quiet bench with offset (issue 21).
 
 The netlist check now misses one case: the reset's M to S switch is a DC path to konlay's floating-net check, so a missing M to S pseudo-resistor is no longer flagged (a listed miss in tests/test_ccia.py, beside a case that removes the switch too).
 

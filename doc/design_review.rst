@@ -181,3 +181,68 @@ A fresh reader measured the OTA's schematic and benches against the plan, at the
      - low
      - Average over the last microseconds.
      - The start-up current is the time-weighted mean of the last 20 µs (measure.tail_mean), and tests/test_ota.py shows that the mean of an alternating current is its centre while the last sample is not.
+
+The servos as built, the reset sequence and the budget
+------------------------------------------------------
+
+A fresh reader probed the first servos and the power-on reset with small decks beside the project's own, and a second worked the reset sequence, the cut of the extracted netlist and the run-time budget by hand. The fixes are CCIA items 9 to 11 and the Budgets lines from the electrode offset to the recovery in the plan. The rows below name the run or test that covers each, or the issue that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - The servos never start in any bench: both integrators sat at 3.227 V and the fast gate at 0 V, because the servo bias took 3.4 ms and 0.24 s to start.
+     - high
+     - The servo bias reaches its working point within the reset at every corner, and a run whose servo bias or integrator sits at a rail when the window opens is void.
+     - The bias is precharged while the power-on detector holds, and the integrators' reset no longer latches (doc/ccia.rst, "Electrode offset"). The startup bench (``signoff sim signoff/ccia.toml startup --schematic``) gives every bias node within 5 % of its DC level by 69 µs at every corner, 90 µs or more before the reset state ends (tests/test_startup.py for its figures). Every tone, xtalk and offset run of ``signoff run signoff/ccia.toml`` passes benches/ccia/servo_state.py's guard at the window's opening or is void (tests/test_servo_state.py).
+   * - R19
+     - A weak-inversion fast resistor is a relay (0.19 nA one way and 51 µA the other at ±0.2 V).
+     - high
+     - A fast resistor linear over the window's swing: a long NMOS in strong inversion, its gate on DVDD.
+     - Six 0.3/10 NMOS in series per side, gated from DVDD by the reset. The fast_resistor bench (``signoff sim signoff/ccia.toml fast_resistor --schematic``) gives 2.55 MΩ to 2.65 MΩ at 0 V and 1.98 MΩ to 3.81 MΩ at ±0.25 V over the corners, and tests/test_fast_resistor.py holds it against the gm/ID table within 30 %.
+   * - R20
+     - At a gain of 100 the first chopper edge traps charge on S, and Y sits on a rail.
+     - high
+     - The whole window at a gain of 10 (M on S), the fast resistor off before M leaves S, and at most 0.1 mV of offset left at the window's end.
+     - The reset's sequence (doc/ccia.rst, "The reset sequence"). The offset bench gives every gain within its row with 50 mV on either channel or both, either sign, at every corner (offset_gain rows of ``signoff run signoff/ccia.toml``), and prints the offset left at the window's end, a listed miss where it passes 0.1 mV (doc/ccia.rst, "The offset bench").
+   * - R21
+     - CI no longer fits its hour.
+     - high
+     - A run-time budget for every bench, met on the schematic with a quarter of the hour left for extraction.
+     - Issue 19. doc/ccia_runtimes.md gives each run's time in the signoff run of this issue.
+   * - R22
+     - The split cannot cut a flat netlist.
+     - high
+     - The cut by the instance's prefix in the net names, every coupling capacitor to a digital net driven by the replay, and a run void when a coupled digital net is missing.
+     - Not built: the CCIA has no layout yet. The split now replays the reset's periodic outputs (the input choppers' drives) as well as its one-shot ones (tests/test_partition.py).
+   * - R23
+     - The reset stores one chopper phase on Cin, so the mean of the offset stays on S.
+     - high
+     - Each Cin ends the reset holding the mean of its two phases, without joining a channel's two inputs.
+     - In the reset state the P half of each input chopper closes both ways and the N half opens (blocks/por, blocks/input_chopper). Every reset record checks that no straight switch of one half conducts with the crossed switch of the other (partition.py's gate_conflicts, tests/test_partition.py). The offset bench's gains (R20) show the capture.
+   * - R24
+     - The window follows only a rising RSTN, and RSTN pulsed low in operation steps the servo output.
+     - high
+     - The same sequence after the power-on reset and after every rise of RSTN, from the later of the two. The four recovery cases.
+     - The reset's counter and latches are cleared by either, and the sequence starts from the later (doc/ccia.rst). Every transient bench runs the case of AVDD rising with RSTN 15 µs later. The recovery runs of all four cases are issue 18.
+   * - R25
+     - The run budget is below what the plan's own figures allow.
+     - high
+     - Every line replaced by its measured figure, and the cut before any new bench once the schematic passes 50 minutes.
+     - Issue 19. The .ci/run time of this issue is in its closing note.
+   * - R26
+     - The cut by name puts the supplies and the reset's AVDD devices on the wrong side.
+     - medium
+     - AVDD, DVDD and VSS shared by both parts, and every device on AVDD in the analog part.
+     - Not built: the cut of the extracted netlist comes with the layout.
+   * - R27
+     - The check of the split against the whole block can pass a failing row.
+     - medium
+     - The split's crosstalk must read no better than the whole block's, at tt and at ff_hot.
+     - The tt check of the first servo-less block is in doc/ccia.rst. With the reset and the servos it is issue 19.

@@ -159,10 +159,14 @@ def test_run_time_table_of_corners_samples_and_parts(tmp_path):
         write_log(tmp_path / "tone" / f"tt_sample_{order + 1}" / "analog" / "tone.log", seconds)
     (tmp_path / "noise" / "tt").mkdir(parents=True)
     (tmp_path / "noise" / "tt" / "run.log").write_text("Total analysis time (seconds) = 4.41\n")
+    write_log(tmp_path / "tone" / "tt" / "por" / "por.log", 240.4)
+    for case, seconds in (("ch1_plus", 120.0), ("both_minus", 130.0)):
+        write_log(tmp_path / "offset" / "tt" / case / "offset.log", seconds, 20000, 70000)
     text = runtimes.table(runtimes.collect(tmp_path), "here")
-    assert "| tone | tt | 120 | 90000 | 300000 | 85 |" in text
-    assert "| tone | 3 mismatch samples | 380 in all, 110 to 140 each | | |  |" in text
-    assert "| noise | tt | 4.4 |  |  |  |" in text
+    assert "| tone | tt | 120 | 90000 | 300000 | 85 | 240 |" in text
+    assert "| tone | 3 mismatch samples | 380 in all, 110 to 140 each | | |  | |" in text
+    assert "| noise | tt | 4.4 |  |  |  |  |" in text
+    assert "| offset | tt | 250 | 40000 | 140000 |  |  |" in text
 
 
 def test_run_time_table_fails_on_an_unfinished_or_missing_run(tmp_path):

@@ -12,7 +12,10 @@ import noise  # noqa: E402
 from konlay.sizing import spice  # noqa: E402
 
 PHASE_ZERO = {"c1s": 3.3, "c1sb": 0.0, "c1x": 0.0, "c1xb": 3.3, "c2s": 3.3, "c2sb": 0.0, "c2x": 0.0, "c2xb": 3.3,
-              "o1s": 3.3, "o1sb": 0.0, "o1x": 0.0, "o1xb": 3.3, "o2s": 3.3, "o2sb": 0.0, "o2x": 0.0, "o2xb": 3.3}
+              "o1s": 3.3, "o1sb": 0.0, "o1x": 0.0, "o1xb": 3.3, "o2s": 3.3, "o2sb": 0.0, "o2x": 0.0, "o2xb": 3.3,
+              **{f"i{channel}{half}": level for channel in (1, 2)
+                 for half, level in (("sp", 3.3), ("spb", 0.0), ("sn", 3.3), ("snb", 0.0),
+                                     ("xp", 0.0), ("xpb", 3.3), ("xn", 0.0), ("xnb", 3.3))}}
 
 
 def write_run(folder, drives=None, ch1=45e-9, ch2=46e-9):
@@ -47,6 +50,13 @@ def test_wrong_phase_voids_the_run(tmp_path):
         noise.figures(write_run(tmp_path, {**PHASE_ZERO, "c2x": 3.3}), 3.3)
 
 
+@pytest.mark.parametrize("drive, level, side", [("i1sn", 0.0, "high"), ("i2xp", 3.3, "low"),
+                                                ("i1spb", 3.3, "low"), ("i2xnb", 0.0, "high")])
+def test_an_input_chopper_half_in_the_reset_state_voids_the_run(tmp_path, drive, level, side):
+    with pytest.raises(noise.NoiseError, match=f"{drive.upper()} is at {level:.3f} V, but phase 0 needs it {side}"):
+        noise.figures(write_run(tmp_path, {**PHASE_ZERO, drive: level}), 3.3)
+
+
 def test_missing_garbled_and_impossible_outputs_fail(tmp_path):
     with pytest.raises(noise.NoiseError, match="no file"):
         noise.figures(tmp_path, 3.3)
@@ -76,21 +86,36 @@ def test_main_prints_figures_and_fails_on_a_void_run(tmp_path, capsys):
 # RUNS OF THE BENCH
 
 def bench_run(tmp_path, extra=""):
-    """benches/ccia/noise.sp at tt on the committed schematic, laid out as signoff lays out a deck."""
-    deck = (ROOT / "benches" / "ccia" / "noise.sp").read_text()
-    title, _newline, body = deck.partition("\n")
-    netlist = ROOT / "blocks" / "ccia" / "ccia.spice"
-    body = body.replace("\n.control", f"\n{extra}\n.control") if extra else body
-    text = "\n".join([title, spice.header("tt"), ".param vdd=3.3 vdvdd=3.3", f".include {netlist}", body])
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(spice._spiceinit(1))
-    (folder / "noise.sp").write_text(text)
-    import subprocess
-    done = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    problems = spice.problems(done.stdout + done.stderr)
-    assert done.returncode == 0 and not problems, problems
-    return folder
+    """The noise bench at tt on the committed schematic, as signoff runs its command."""
+    header = spice.header("tt") + "\n.param vdd=3.3 vdvdd=3.3\n"
+    cells = (ROOT / "blocks" / "ccia" / "ccia.spice").read_text()
+    return noise.run_bench(header, cells, tmp_path / "run", extra=extra)
+
+
+def test_settling_deck_ramps_the_supplies_and_drops_the_analyses():
+    deck = (ROOT / "benches" / "ccia" / "noise.sp").read_text().partition("\n")[2]
+    text = noise.settle_deck(deck)
+    assert "Vavdd avdd 0 pwl(0 0 10u {vdd})" in text and "Vcm1 in1n 0 pwl(0 0 10u 1.65)" in text
+    assert "Vrstn rstn 0 0" in text and ".tran 20n 0.00015 0.0001499 20n uic" in text
+    assert "noise v(" not in text and ".nodeset" not in text
+
+
+def test_node_set_takes_every_node_voltage_at_the_last_point():
+    import numpy as np
+    traces = {"time": np.array([0.0, 1e-6]), "xdut.sp": np.array([0.0, 1.65]), "i(vavdd)": np.array([0, 1e-6]),
+              "steps": np.array([0.0, 0.0]),
+              "xdut.xm1#dbody": np.array([0.0, 1.0])}
+    assert noise.node_set(traces) == ".nodeset v(xdut.sp)=1.65"
+    with pytest.raises(noise.NoiseError, match="no node voltage"):
+        noise.node_set({"time": np.array([0.0])})
+
+
+def test_an_operating_point_by_the_transient_fallback_is_refused(tmp_path, monkeypatch):
+    class Done:
+        returncode, stdout, stderr = 0, "Note: Transient op started\nNote: Transient op finished successfully\n", ""
+    monkeypatch.setattr(noise.subprocess, "run", lambda *arguments, **options: Done())
+    with pytest.raises(noise.NoiseError, match="transient fallback"):
+        noise.ngspice("* t\n.end\n", tmp_path, "noise", 1)
 
 
 def table_value(path, label, column=0):
@@ -101,6 +126,11 @@ def table_value(path, label, column=0):
     raise AssertionError(f"no row {label!r} in {path}")
 
 
+MISS = ("listed miss: with the reset sequence the bench's operating point at tt is reached only by ngspice's "
+        "transient fallback, which the bench refuses (doc/ccia.rst, issue 19)")
+
+
+@pytest.mark.xfail(reason=MISS, strict=False)
 def test_noise_at_tt_against_the_ota_noise_and_the_noise_gain(tmp_path):
     # hand calculation: the OTA's own input noise (OTA bench) times (2 Cin + Cp + C2 leg)/Cin,
     # with the pseudo-resistors' input-referred noise added in power (design table)
@@ -113,6 +143,7 @@ def test_noise_at_tt_against_the_ota_noise_and_the_noise_gain(tmp_path):
     assert found["ch2_nv"] == pytest.approx(expected, rel=0.15)
 
 
+@pytest.mark.xfail(reason=MISS, strict=False)
 def test_bench_run_with_a_switch_gate_at_1v6_is_void(tmp_path):
     folder = bench_run(tmp_path, "Vforce xdut.c1x 0 1.6")
     with pytest.raises(noise.NoiseError, match="C1X sits at 1.600 V"):

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import fft  # noqa: E402
 import offset  # noqa: E402
 import partition  # noqa: E402
+import servo_state  # noqa: E402
 
 NAMES = [name for name, _first, _second in offset.CASES]
 
@@ -83,18 +84,33 @@ def tone_traces(gain_db=40.0, swing=0.12, settle=1.5e-3, window=5e-3):
               "v(in2p)": 1.65 + 1e-3 * np.cos(phase), "v(in2n)": 1.65 - 1e-3 * np.cos(phase),
               "v(lp1)": gain * 2e-3 * np.sin(phase), "v(lp2)": gain * 2e-3 * np.cos(phase),
               "v(xdut.yp)": 1.65 + swing * np.sin(phase), "v(xdut.yn)": 1.65 - swing * np.sin(phase)}
+    # the servos at work: the window open from 115 us to 815 us, integrators and bias at their levels
+    traces["v(xdut.fast)"] = np.where((time > 115e-6) & (time < 815e-6), 3.3, 0.0)
+    traces["v(xdut.c1s)"] = np.where(np.sin(2 * math.pi * 10e3 * (time - 15e-6)) >= 0, 3.3, 0.0)
+    for name in servo_state.INTEGRATORS + servo_state.BIAS:
+        traces[name] = np.full_like(time, 1.65)
+    for name in ("v(out1p)", "v(out1n)", "v(out2p)", "v(out2n)"):
+        traces[name] = np.full_like(time, 1.65)
+    traces["v(out1p)"] = traces["v(out1p)"] + np.where(time < 815e-6, 10 * 10e-6, 0.0)
     return traces
 
 
 def test_figures_read_both_gains_and_both_sides():
-    found = offset.figures(tone_traces(39.8, 0.15), 200, 5e-3, 1.5e-3, 1.65)
+    found = offset.figures(tone_traces(39.8, 0.15), 200, 5e-3, 1.5e-3, 1.65, 3.3)
     assert found["gain_ch1_db"] == pytest.approx(39.8, abs=1e-3)
     assert found["gain_ch2_db"] == pytest.approx(39.8, abs=1e-3)
     assert found["yp_excursion_v"] == pytest.approx(0.15, rel=1e-3)
+    assert found["yn_window_excursion_v"] == pytest.approx(0.15 * abs(math.sin(2 * math.pi * 200 * 815e-6)), rel=1e-2)
+    assert found["residual_ch1_uv"] == pytest.approx(10.0, rel=5e-3)
+    assert found["residual_ch2_uv"] == pytest.approx(0.0, abs=1e-6)
     missing = tone_traces()
     del missing["v(xdut.yn)"]
     with pytest.raises(fft.FftError, match="xdut.yn"):
-        offset.figures(missing, 200, 5e-3, 1.5e-3, 1.65)
+        offset.figures(missing, 200, 5e-3, 1.5e-3, 1.65, 3.3)
+    railed = tone_traces()
+    railed["v(xdut.xservo2.oa)"] = np.full_like(railed["time"], 3.1)
+    with pytest.raises(servo_state.ServoStateError, match="xservo2.oa"):
+        offset.figures(railed, 200, 5e-3, 1.5e-3, 1.65, 3.3)
 
 
 def test_garbled_raw_file_fails(tmp_path):

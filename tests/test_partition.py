@@ -79,7 +79,7 @@ def test_replay_takes_the_dividers_place():
 def test_clock_period_and_release_are_read_from_the_deck():
     deck = (ROOT / "benches" / "ccia" / "tone.sp").read_text()
     assert partition.clock_period(partition.source(deck, "Vclk")) == pytest.approx(CLOCK)
-    assert partition.release_time(partition.source(deck, "Vrstn")) == pytest.approx(RELEASE)
+    assert partition.release_time(partition.source(deck, "Vrstn")) == pytest.approx(15.005e-6)
     with pytest.raises(partition.PartitionError, match="pulse with seven values"):
         partition.clock_period("Vclk clk 0 pulse(0 3.3 0 1n 1n 1u)")
     with pytest.raises(partition.PartitionError, match="expected one"):
@@ -319,3 +319,76 @@ def test_pininfo_falls_back_to_the_cells_own_netlist():
     kinds = partition.pininfo(stripped, "por", [por_cells()])
     assert kinds["FSB"] == "O" and kinds["VBP"] == "I"
     assert partition.pininfo(stripped, "por", partition.cell_views("por"))["RST"] == "O"
+
+
+# THE RESET'S REPLAY OF THE INPUT CHOPPERS' DRIVES
+
+def test_subcircuit_header_and_pininfo_read_continuation_lines():
+    text = (".subckt por A B\n+ C D\n*.PININFO A:I B:O\n*+ C:O D:B\nX1 A B C D cell\n.ends\n")
+    assert partition.subcircuits(text)["por"][0] == ["A", "B", "C", "D"]
+    assert partition.subcircuits(text)["por"][1] == ["X1 A B C D cell"]
+    assert partition.pininfo(text, "por") == {"A": "I", "B": "O", "C": "O", "D": "B"}
+
+
+def test_replay_timing_is_read_from_the_divider_replay():
+    text = (".subckt divider A B\nVreplay_A replay_A VSS pwl(\n+ 0 0 5e-05 0 0.00015 1 ) r=5e-05\n"
+            "Vreplay_B replay_B VSS pwl(\n+ 0 1 5e-05 1\n+ 0.00015 0 ) r=5e-05\n.ends\n")
+    assert partition.replay_timing(text) == pytest.approx((5e-5, 1e-4))
+    with pytest.raises(partition.PartitionError, match="different spans"):
+        partition.replay_timing(text.replace("+ 0.00015 0 ) r=5e-05", "+ 0.0002 0 ) r=5e-05"))
+    with pytest.raises(partition.PartitionError, match="no repeating"):
+        partition.replay_timing(".subckt divider A\nVreplay_A replay_A VSS pwl(0 0 1 1)\n.ends\n")
+
+
+def test_an_output_that_follows_the_divider_repeats_its_last_period():
+    time = np.arange(0, 1.3e-3, 5e-9)
+    drive = pulses(time, [115.001e-6 + 100e-6 * k for k in range(12)], 50e-6)
+    points, levels, tail = partition.reset_replay(time, drive, 3.3, 1.1e-3 + 40e-6, 100e-6, 1.04e-3, "I1SP")
+    assert tail == f" r={1.14e-3 + partition.GRID / 2:.12g}"
+    assert points[-1] == pytest.approx(1.24e-3 + partition.GRID / 2)
+    # every point but the first lies half a grid step off the divider's grid
+    offsets = np.round((points[1:] / partition.GRID) % 1, 6)
+    assert set(offsets) == {0.5}
+    held = 3.3 - pulses(time, [0.0], 115e-6)
+    points, levels, tail = partition.reset_replay(time, held, 3.3, 1.14e-3, 100e-6, 1.04e-3, "RS")
+    assert tail == "" and levels[-1] == 1
+
+
+def test_an_output_that_moves_late_without_repeating_is_refused():
+    time = np.arange(0, 1.3e-3, 5e-9)
+    drive = pulses(time, [115.001e-6 + 100e-6 * k for k in range(12)], 50e-6)
+    drive = np.where((time > 1.16e-3) & (time < 1.17e-3), 0.0, drive)
+    with pytest.raises(partition.PartitionError, match="I1SP's edge"):
+        partition.reset_replay(time, drive, 3.3, 1.14e-3, 100e-6, 1.04e-3, "I1SP")
+
+
+PORTS = ["AP", "AN", "SP", "SPB", "SN", "SNB", "XP", "XPB", "XN", "XNB", "BP", "BN", "DVDD", "VSS"]
+CHOPPER = [("XCHI1", ["IN1P", "IN1N"] + [f"I1{port}" for port in PORTS[2:10]] + ["C1P", "C1N", "DVDD", "VSS"],
+            "input_chopper")]
+
+
+def gate_replays(**levels):
+    """Constant drives by port, with the reset state's: both P-half switches on, the N half off."""
+    state = {"SP": 3.3, "SPB": 0.0, "XP": 3.3, "XPB": 0.0, "SN": 0.0, "SNB": 3.3, "XN": 0.0, "XNB": 3.3}
+    state.update(levels)
+    times = np.array([0.0, 1e-3])
+    return {f"I1{port}": (times, np.full(2, level)) for port, level in state.items()}
+
+
+def test_the_reset_state_joins_no_inputs():
+    partition.gate_conflicts(gate_replays(), CHOPPER, PORTS, 1.65)
+
+
+@pytest.mark.parametrize("levels, names", [({"SN": 3.3}, "SN and XP"), ({"XN": 3.3}, "SP and XN"),
+                                           ({"SNB": 0.0}, "SNB and XPB"), ({"XNB": 0.0}, "SPB and XNB")])
+def test_a_straight_switch_with_the_other_halfs_crossed_one_is_refused(levels, names):
+    with pytest.raises(partition.PartitionError, match=f"{names} of XCHI1 conduct together"):
+        partition.gate_conflicts(gate_replays(**levels), CHOPPER, PORTS, 1.65)
+
+
+def test_a_conflict_before_the_supply_is_up_is_not_counted():
+    replays = gate_replays(SN=3.3)
+    replays["I1SN"] = (np.array([0.0, 5e-6, 5.005e-6, 1e-3]), np.array([3.3, 3.3, 0.0, 0.0]))
+    partition.gate_conflicts(replays, CHOPPER, PORTS, 1.65, since=10e-6)
+    with pytest.raises(partition.PartitionError, match="SN and XP"):
+        partition.gate_conflicts(replays, CHOPPER, PORTS, 1.65)

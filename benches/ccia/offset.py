@@ -13,6 +13,7 @@ sys.path.insert(0, str(HERE))
 
 import fft  # noqa: E402
 import partition  # noqa: E402
+import servo_state  # noqa: E402
 from konlay.sizing import spice  # noqa: E402
 
 # name, offset on channel 1, offset on channel 2 (V, differential)
@@ -70,12 +71,21 @@ def worst(results):
     return found
 
 
-def figures(traces, tone, window, settle, quiet):
+def figures(traces, tone, window, settle, quiet, supply):
+    """Both gains, Y's excursions per side in the window and after it, and the offset that the window leaves."""
+    opening = servo_state.guard(traces, supply)
+    _opening, closing = servo_state.window_edges(traces, supply)
+    if closing is None:
+        raise OffsetError("the fast-settling window never closes")
     values = fft.tone_figures(traces, tone, window, settle)
     time = fft.trace(traces, "time")
     found = {"gain_ch1_db": values["gain_ch1_db"], "gain_ch2_db": values["gain_ch2_db"]}
     for side in ("yp", "yn"):
-        found[f"{side}_excursion_v"] = excursion(time, fft.trace(traces, f"v(xdut.{side})"), quiet, settle)
+        found[f"{side}_excursion_v"] = excursion(time, fft.trace(traces, f"v(xdut.{side})"), quiet, closing)
+        found[f"{side}_window_excursion_v"] = servo_state.excursion(traces, f"v(xdut.{side})", quiet, opening, closing)
+    for channel in (1, 2):
+        found[f"residual_ch{channel}_uv"] = 1e6 * servo_state.residual(traces, supply, f"v(out{channel}p)",
+                                                                       f"v(out{channel}n)")
     return found
 
 
@@ -110,16 +120,17 @@ def main(arguments=None):
         por_text = partition.cached_por(header, cells, deck, replay_text, folder / "por", seed, False)
         for case in CASES:
             traces = run_case(header, cells, deck, (replay_text, por_text), folder, seed, case)
-            results[case[0]] = figures(traces, options.tone, options.window, options.settle, quiet)
+            results[case[0]] = figures(traces, options.tone, options.window, options.settle, quiet, 2 * quiet)
         verdict = worst(results)
-    except (OffsetError, partition.PartitionError, fft.FftError, spice.SpiceError, OSError) as error:
+    except (OffsetError, servo_state.ServoStateError, partition.PartitionError, fft.FftError, spice.SpiceError, OSError) as error:
         print(f"offset.py: {error}", file=sys.stderr)
         return 1
     for name, _first, _second in CASES:
         values = results[name]
         print(f"offset.py: {name}: " + ", ".join(f"{key} {value:.4f}" for key, value in values.items()),
               file=sys.stderr)
-        for key in ("gain_ch1_db", "gain_ch2_db", "yp_excursion_v", "yn_excursion_v"):
+        for key in ("gain_ch1_db", "gain_ch2_db", "yp_excursion_v", "yn_excursion_v", "yp_window_excursion_v",
+                    "yn_window_excursion_v", "residual_ch1_uv", "residual_ch2_uv"):
             print(f"{key} = {values[key]:.6g}")
     for key, (name, value, inside) in verdict.items():
         print(f"offset.py: worst {key} is {value:.4f} in case {name}, {'inside' if inside else 'outside'} "

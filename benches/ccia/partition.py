@@ -15,9 +15,11 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
 import fft  # noqa: E402
+import servo_state  # noqa: E402
 from konlay.sizing import spice  # noqa: E402
 
 CLOCK_STEP = 20e-9        # s, largest step at which the divider's latches keep their decisions
@@ -29,8 +31,8 @@ GAP_SHARE = 0.9          # of the longest edge-free stretch, for the splice
 CHECKED_PERIODS = 16      # CLK periods of the repeat that must be compared
 FIRST_RUN = 152           # CLK periods after RSTN rises
 LONGEST_RUN = 512
-POR_RUN = 1.2e-3          # s, of the power-on reset part; with f1 = f2/3 (the f2_is_3f1 fault) its window ends at 0.66 ms
-QUIET_SHARE = 0.4         # of the power-on reset part's run, at its end, in which no output may move
+POR_PERIODS = 13          # divider periods after RSTN rises that the reset part runs: the sequence ends within ten
+QUIET_PERIODS = 2         # at the end of the reset part, in which an output either holds or repeats the divider's period
 HANG = 1800               # s, only to stop a hung ngspice
 WHOLE_HANG = 4 * 3600     # s, for the whole block at the divider's step, outside CI
 
@@ -44,11 +46,12 @@ class PartitionError(RuntimeError):
 def subcircuits(text):
     """Every .subckt of a netlist: name to (ports, body lines)."""
     found = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b[^\n]*\n?", text, flags=re.S | re.M | re.I):
+    for match in re.finditer(r"^\.subckt\s+(\S+)((?:[^\n]*\n\+)*[^\n]*)\n(.*?)^\.ends\b[^\n]*\n?", text,
+                             flags=re.S | re.M | re.I):
         name = match.group(1).lower()
         if name in found:
             raise PartitionError(f"the netlist defines subcircuit {name} twice")
-        ports = [port for port in match.group(2).split() if "=" not in port]
+        ports = [port for port in match.group(2).replace("\n+", " ").split() if "=" not in port]
         body = [line for line in match.group(3).splitlines() if line.strip() and not line.startswith("*")]
         found[name] = (ports, body)
     return found
@@ -120,7 +123,7 @@ def pininfo(cells, name, views=()):
     signoff's netlist drops comment lines, so the cell's own xschem netlists in views are read
     where the netlist has none."""
     for text in (cells, *views):
-        match = re.search(rf"^\.subckt\s+{name}\s[^\n]*\n((?:\*\.PININFO[^\n]*\n|\*\+[^\n]*\n)+)", text,
+        match = re.search(rf"^\.subckt\s+{name}\s[^\n]*\n(?:\+[^\n]*\n)*((?:\*\.PININFO[^\n]*\n|\*\+[^\n]*\n)+)", text,
                           flags=re.M | re.I)
         if match:
             break
@@ -598,42 +601,117 @@ def ic_terms(deck, instance, prefix):
             for term in instance_terms(line, instance, prefix)]
 
 
-def por_deck(header, cells, deck, divider_replay):
+def replay_timing(text):
+    """The repeat's start and length of a divider replay: every PWL repeats from r= to its last point."""
+    found = re.findall(r"pwl\(\s*((?:[^)]|\n)*?)\)\s*r=(\S+)", text, flags=re.I)
+    if not found:
+        raise PartitionError("the divider replay holds no repeating PWL source")
+    spans = set()
+    for body, start in found:
+        values = body.replace("+", " ").split()
+        spans.add((float(start), float(values[-2]) - float(start)))
+    if len(spans) != 1:
+        raise PartitionError("the divider replay's sources repeat over different spans")
+    return spans.pop()
+
+
+def por_deck(header, cells, deck, divider_replay, stop):
     part, (name, _nodes, _cell), outputs = por_part(cells)
     terms = ic_terms(deck, name, "xpart")
     saved = " ".join(f"v(xpart.{net.lower()})" for _port, net in outputs)
     return "\n".join([
         "* power-on reset part", header, replace_divider(cells, divider_replay), part,
-        "Vavdd avdd 0 {vdd}", "Vdvdd dvdd 0 {vdvdd}", "Vcm cm 0 {vdd/2}", "Vclk clk 0 0", source(deck, "Vrstn"),
+        source(deck, "Vavdd"), source(deck, "Vdvdd"), "Vcm cm 0 {vdd/2}", "Vclk clk 0 0", source(deck, "Vrstn"),
         "Xpart avdd dvdd 0 clk rstn cm por_part",
         ".ic " + " ".join(terms) if terms else "",
         # The reset's own release is an internal edge, not a breakpoint. The trapezoidal rule rings
         # across it and flips the counter's flip-flops, which gear integration does not.
         ".options gmin=1e-18 abstol=1e-15 pivtol=1e-30 pivrel=1e-6 method=gear",
-        f".tran {CLOCK_STEP:.6g} {POR_RUN:.6g} 0 {CLOCK_STEP:.6g}",
+        f".tran {CLOCK_STEP:.6g} {stop:.6g} 0 {CLOCK_STEP:.6g}",
         ".control", "run", f"write por.raw v(dvdd) {saved}", "rusage traniter tranpoints trantime",
         ".endc", ".end"]) + "\n"
 
 
+def gate_conflicts(replays, choppers, ports, middle, since=0.0):
+    """Refuses drives of an input chopper that could join its two inputs: a straight switch of one half
+    conducting with the crossed switch of the other half onto the same plate. Only moments after
+    'since' count, when DVDD is up."""
+    pairs = (("SP", "XN", "NMOS"), ("SN", "XP", "NMOS"), ("SPB", "XNB", "PMOS"), ("SNB", "XPB", "PMOS"))
+    for name, pins, _cell in choppers:
+        nets = dict(zip(ports, pins))
+        for first, second, kind in pairs:
+            if nets[first] not in replays or nets[second] not in replays:
+                continue
+            times = np.unique(np.concatenate([replays[nets[key]][0] for key in (first, second)]))
+            times = times[times >= since]
+            one, other = (np.interp(times, *replays[nets[key]]) for key in (first, second))
+            if kind == "NMOS":
+                both = np.minimum(one, other) > middle - SWITCH_OFF
+            else:
+                both = np.maximum(one, other) < middle + SWITCH_OFF
+            if np.any(both):
+                moment = times[np.argmax(both)]
+                raise PartitionError(f"{first} and {second} of {name} conduct together at {moment * 1e6:.4f} us, "
+                                     "which joins the channel's inputs")
+
+
+def reset_replay(time, values, scale, repeat, length, quiet, name="output"):
+    """PWL points of one output of the reset part, and the repeat that follows them.
+
+    An output without an edge after 'quiet' is replayed once and holds its last level. One that
+    still moves follows the divider: each of its edges after 'quiet' must come again one period
+    later, and its replay repeats the period from 'repeat'."""
+    late = [edge for edge, _sense in edges(time, values, scale / 2) if edge > quiet]
+    if not late:
+        points, levels = pwl_once(time, values, scale, quiet)
+        return points, levels, ""
+    check_repeats(time, {name.lower(): values, "dvdd": np.full_like(time, scale)}, [name.lower()], quiet, length)
+    points, levels = pwl(time, values, repeat, length, scale)
+    # Half a grid step off the divider's points: ngspice repeats each source over its own r= and
+    # length, whose floating-point periods differ by some 1e-20 s, so breakpoints that fell on one
+    # moment drifted apart to 6e-20 s and stopped the xtalk run at ss_cold (Timestep too small).
+    points = np.where(points > 0, points + GRID / 2, points)
+    return points, levels, f" r={repeat + GRID / 2:.12g}"
+
+
 def record_por(header, cells, deck, divider_replay, folder, seed):
-    """Runs the power-on reset part and returns a subcircuit in the reset's place that replays its outputs."""
-    text = por_deck(header, cells, deck, divider_replay)
+    """Runs the power-on reset part and returns a subcircuit in the reset's place that replays its outputs.
+
+    An output that holds over the last QUIET_PERIODS is replayed once and held. One that still moves
+    there follows the divider, and it is replayed to its last whole period and repeats that period,
+    which must repeat the one before it."""
+    start, length = replay_timing(divider_replay)
+    release = release_time(source(deck, "Vrstn"))
+    if release is None:
+        raise PartitionError("RSTN's release must be a number in the deck")
+    text = por_deck(header, cells, deck, divider_replay, release + POR_PERIODS * length)
     _part, (_name, _nodes, cell), outputs = por_part(cells)
     seconds = ngspice(text, folder, "por", seed)
     traces = spice.read_raw(folder / "por.raw")
     time = np.real(traces["time"])
-    scale = float(np.mean(np.real(traces["dvdd"])))
+    # DVDD rises from 0 V at the start of the part, so its median is its level
+    scale = float(np.median(np.real(traces["dvdd"])))
+    repeat = start + math.floor((time[-1] - EDGE_TOLERANCE - start) / length - 1) * length
+    quiet = repeat - (QUIET_PERIODS - 1) * length
     lines = [f".subckt {cell} {' '.join(subcircuits(cells)[cell][0])}"]
+    found = {}
     for port, net in outputs:
         key = f"xpart.{net.lower()}"
         if key not in traces:
             raise PartitionError(f"the power-on reset part wrote no trace of {net}")
-        points, levels = pwl_once(time, np.real(traces[key]), scale, (1 - QUIET_SHARE) * time[-1])
+        points, levels, tail = reset_replay(time, np.real(traces[key]), scale, repeat, length, quiet, net)
+        found[net] = (points, levels * scale)
         pairs = [f"{moment:.12g} {level:.6g}" for moment, level in zip(points, levels)]
         body = "\n".join("+ " + " ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
-        lines.append(f"Vreplay_{port} replay_{port} VSS pwl(\n{body} )")
+        lines.append(f"Vreplay_{port} replay_{port} VSS pwl(\n{body} ){tail}")
         lines.append(f"Bdrive_{port} {port} VSS V = v(DVDD, VSS) * v(replay_{port})")
     lines.append(".ends")
+    circuits = subcircuits(cells)
+    if "input_chopper" in circuits:
+        choppers = [item for item in instances(circuits["ccia"][1]) if item[2] == "input_chopper"]
+        supply = np.real(traces["dvdd"])
+        up = float(time[np.argmax(supply >= 0.99 * supply.max())])
+        gate_conflicts(found, choppers, circuits["input_chopper"][0], scale / 2, up)
     return "\n".join(lines) + "\n", {"seconds": seconds}
 
 
@@ -646,8 +724,8 @@ def cached_por(header, cells, deck, divider_replay, folder, seed, own_sample):
         header = nominal(header)
     circuits = subcircuits(cells)
     _part, _instance, _outputs = por_part(cells)
-    parts = [header, source(deck, "Vrstn"), " ".join(ic_terms(deck, found[0], "xpart")), divider_replay,
-             Path(__file__).read_text()]
+    parts = [header, source(deck, "Vavdd"), source(deck, "Vdvdd"), source(deck, "Vrstn"),
+             " ".join(ic_terms(deck, found[0], "xpart")), divider_replay, Path(__file__).read_text()]
     for name in reachable(circuits, [found[2], "ota"]):
         ports, body = circuits[name]
         parts.append(" ".join([name] + ports) + "\n" + "\n".join(body))
@@ -725,8 +803,12 @@ def main(arguments=None):
             por_text = cached_por(header, cells, deck, replay_text, folder / "por", seed, options.own_divider)
             text = analog_deck(header, cells, deck, replay_text, por_text)
         analog_seconds = ngspice(text, analog, options.bench, seed, WHOLE_HANG if options.whole else HANG)
-        figures = measure(fft.read_raw(analog / raw_name), options.tone, options.window, options.settle)
-    except (PartitionError, fft.FftError, spice.SpiceError, OSError) as error:
+        traces = fft.read_raw(analog / raw_name)
+        opening = servo_state.guard(traces, float(os.environ.get("SIGNOFF_VDD") or 3.3))
+        print(f"partition.py: servos off the rails and bias settled when the window opens at {opening * 1e6:.1f} us",
+              file=sys.stderr)
+        figures = measure(traces, options.tone, options.window, options.settle)
+    except (PartitionError, servo_state.ServoStateError, fft.FftError, spice.SpiceError, OSError) as error:
         print(f"partition.py: {error}", file=sys.stderr)
         return 1
     print(f"partition.py: {analog.name} part {analog_seconds:.0f} s", file=sys.stderr)

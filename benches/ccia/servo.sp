@@ -17,23 +17,24 @@ Vsb sb 0 0
 Vx x 0 0
 Vxb xb 0 {vdvdd}
 Vrst rst 0 0
-Vfsb fsb 0 {vdvdd}
+Vfg fg 0 0
+Vpu pu 0 0
 
 * BIAS FROM THE CCIA'S OWN OTA
 XO1 cm cm y1p y1n avdd1 0 vbp1 ota
-XB1 vbp1 vcml1 rg1 fg1 fsb avdd1 0 servo_bias
+XB1 vbp1 vcml1 rg1 pu avdd1 0 servo_bias
 XO2 cm cm y2p y2n avdd2 0 vbp2 ota
-XB2 vbp2 vcml2 rg2 fg2 fsb avdd2 0 servo_bias
+XB2 vbp2 vcml2 rg2 pu avdd2 0 servo_bias
 
 * INPUTS AND LOOP STAND-INS (BENCH ELEMENTS)
 Vo1p o1p 0 dc {vdd/2} ac 0.5
 Vo1n o1n 0 dc {vdd/2} ac -0.5
 G1p 0 x1.vgp cur='5e-12*(0 - v(x1.oa) + v(x1.ob))'
 G1n 0 x1.vgn cur='-5e-12*(0 - v(x1.oa) + v(x1.ob))'
-X1 o1p o1n cm cm s sb x xb rst fg1 vbp1 vcml1 rg1 avdd1 dvdd 0 servo
+X1 o1p o1n cm cm s sb x xb rst rst fg vbp1 vcml1 rg1 avdd1 dvdd 0 servo
 G2p 0 x2.vgp cur='5e-12*(2 - v(x2.oa) + v(x2.ob))'
 G2n 0 x2.vgn cur='-5e-12*(2 - v(x2.oa) + v(x2.ob))'
-X2 cm cm cm cm s sb x xb rst fg2 vbp2 vcml2 rg2 avdd2 dvdd 0 servo
+X2 cm cm cm cm s sb x xb rst rst fg vbp2 vcml2 rg2 avdd2 dvdd 0 servo
 
 * A SECOND INTEGRATING CAPACITOR, MEASURED ON ITS OWN
 Vct ct 0 dc 0 ac 1

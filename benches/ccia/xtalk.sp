@@ -1,19 +1,40 @@
 * CCIA crosstalk bench: 4 mVpp at 500 Hz on channel 1, channel 2's inputs at the common mode
-* The power-on reset and the divider start as in the tone bench, and the tone starts at 0.5 ms,
-* after the servos' fast-settling window. The next millisecond lets the low-pass settle, and the
-* FFT takes the 2 ms after it, one period of the tone.
-* The middle of each Y to S path starts at the common mode, as in the tone bench.
+* AVDD and DVDD rise from 0 V in 10 us, so the power-on reset starts with its timing capacitor
+* discharged, and RSTN rises once both are up. The reset state ends on the first f1 period after
+* the later of the two, the servos' fast-settling window closes seven f1 periods later, and M
+* leaves S one period after that, at about 0.92 ms. The tones start at 1 ms.
+* The next millisecond lets the low-pass settle, and the FFT takes the 2 ms after it, one period
+* of the tone.
 
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {vdvdd}
+Vavdd avdd 0 pwl(0 0 10u {vdd})
+Vdvdd dvdd 0 pwl(0 0 10u {vdvdd})
 Vclk clk 0 pulse(0 {vdvdd} 0.78125u 5n 5n 0.77625u 1.5625u)
-Vrstn rstn 0 pwl(0 0 2u 0 2.005u {vdvdd})
+Vrstn rstn 0 pwl(0 0 15u 0 15.005u {vdvdd})
+* Every point of this source is a breakpoint, so the step stays within 0.1 us while the
+* supplies rise. With none the step collapsed near 4 us at tt and 7 us at ss_cold, and with
+* 0.2 us between them near 5.5 us in an offset case at ss_cold.
+Vsteps steps 0 pwl(
++ 0.0u 0 0.1u 0 0.2u 0 0.3u 0 0.4u 0 0.5u 0 0.6u 0 0.7u 0 0.8u 0 0.9u 0
++ 1.0u 0 1.1u 0 1.2u 0 1.3u 0 1.4u 0 1.5u 0 1.6u 0 1.7u 0 1.8u 0 1.9u 0
++ 2.0u 0 2.1u 0 2.2u 0 2.3u 0 2.4u 0 2.5u 0 2.6u 0 2.7u 0 2.8u 0 2.9u 0
++ 3.0u 0 3.1u 0 3.2u 0 3.3u 0 3.4u 0 3.5u 0 3.6u 0 3.7u 0 3.8u 0 3.9u 0
++ 4.0u 0 4.1u 0 4.2u 0 4.3u 0 4.4u 0 4.5u 0 4.6u 0 4.7u 0 4.8u 0 4.9u 0
++ 5.0u 0 5.1u 0 5.2u 0 5.3u 0 5.4u 0 5.5u 0 5.6u 0 5.7u 0 5.8u 0 5.9u 0
++ 6.0u 0 6.1u 0 6.2u 0 6.3u 0 6.4u 0 6.5u 0 6.6u 0 6.7u 0 6.8u 0 6.9u 0
++ 7.0u 0 7.1u 0 7.2u 0 7.3u 0 7.4u 0 7.5u 0 7.6u 0 7.7u 0 7.8u 0 7.9u 0
++ 8.0u 0 8.1u 0 8.2u 0 8.3u 0 8.4u 0 8.5u 0 8.6u 0 8.7u 0 8.8u 0 8.9u 0
++ 9.0u 0 9.1u 0 9.2u 0 9.3u 0 9.4u 0 9.5u 0 9.6u 0 9.7u 0 9.8u 0 9.9u 0
++ 10.0u 0 10.1u 0 10.2u 0 10.3u 0 10.4u 0 10.5u 0 10.6u 0 10.7u 0 10.8u 0 10.9u 0
++ 11.0u 0 11.1u 0 11.2u 0 11.3u 0 11.4u 0 11.5u 0 11.6u 0 11.7u 0 11.8u 0 11.9u 0
++ 12.0u 0 )
+Rsteps steps 0 1
 
-* INPUTS AT 1.65 V COMMON MODE
-Vin1p in1p 0 sin(1.65 1m 500 0.5m)
-Vin1n in1n 0 sin(1.65 -1m 500 0.5m)
-Vin2p in2p 0 1.65
-Vin2n in2n 0 1.65
+* INPUTS ON A 1.65 V COMMON MODE THAT RISES WITH AVDD
+Vcm cm 0 pwl(0 0 10u {vdd/2})
+Vin1p in1p cm sin(0 1m 500 1m)
+Vin1n in1n cm sin(0 -1m 500 1m)
+Vin2p in2p cm 0
+Vin2n in2n cm 0
 
 Xdut avdd dvdd 0 clk rstn in1p in1n in2p in2n out1p out1n out2p out2n ccia
 
@@ -28,24 +49,16 @@ Alp2 %vd(out2p out2n) lp2 lowpass
 
 * The pseudo-resistors reach 1e15 Ohm at ss_cold, so gmin must stay far below them. The servos'
 * slow resistors carry femtoamperes, and with abstol at 1e-15 the Newton steps took three times
-* as many iterations for the same gains to the fourth decimal (doc/ccia.rst).
-.options gmin=1e-18 abstol=1e-12
-.ic v(xdut.rp)=1.65 v(xdut.rn)=1.65 v(xdut.xpor.p)=0
-* The servos' bias runs at picoamperes and their integrators meet the outputs through 5e12 Ohm,
-* so the operating point needs a start on each of these nodes.
-.nodeset v(xdut.rg)=2.25 v(xdut.vcml)=1.65 v(xdut.xservobias.pb)=3.0 v(xdut.xservobias.nb)=0.5 v(xdut.xservobias.rf)=2.15
-.nodeset v(out1p)=1.65 v(out1n)=1.65 v(out2p)=1.65 v(out2n)=1.65
-.nodeset v(xdut.xservo1.oa)=1.65 v(xdut.xservo1.ob)=1.65 v(xdut.xservo1.cmx)=1.65 v(xdut.xservo1.tl)=2.55
-.nodeset v(xdut.xservo1.vgp)=1.65 v(xdut.xservo1.vgn)=1.65 v(xdut.xservo1.hp)=1.65 v(xdut.xservo1.hn)=1.65
-.nodeset v(xdut.xservo2.oa)=1.65 v(xdut.xservo2.ob)=1.65 v(xdut.xservo2.cmx)=1.65 v(xdut.xservo2.tl)=2.55
-.nodeset v(xdut.xservo2.vgp)=1.65 v(xdut.xservo2.vgn)=1.65 v(xdut.xservo2.hp)=1.65 v(xdut.xservo2.hn)=1.65
+* as many iterations for the same gains to the fourth decimal (doc/ccia.rst). With the
+* trapezoidal rule the run stopped at 3.79 ms at ss_cold (Timestep too small), so it uses gear.
+.options gmin=1e-18 abstol=1e-12 pivtol=1e-30 pivrel=1e-6 method=gear
 * The leak sits some 100 dB below channel 1, so the step must stay short between the divider's
 * edges: with a 1 us maximum step the analog part of the split read about -69 dB at tt, with
 * 50 ns -96.5 dB, and the whole block with its own divider at 20 ns gives -107.1 dB.
-.tran 1u 3.5m 0 50n
+.tran 1u 4m 0 50n uic
 .control
 run
-write xtalk.raw v(in1p) v(in1n) v(in2p) v(in2n) v(lp1) v(lp2) i(vavdd)
+write xtalk.raw v(in1p) v(in1n) v(in2p) v(in2n) v(lp1) v(lp2) i(vavdd) v(xdut.fast) v(xdut.rs) v(xdut.ms) v(xdut.c1s) v(xdut.vcml) v(xdut.rg) v(xdut.xservobias.pb) v(xdut.xservobias.nb) v(xdut.xservo1.oa) v(xdut.xservo1.ob) v(xdut.xservo2.oa) v(xdut.xservo2.ob)
 rusage traniter tranpoints trantime
 .endc
 .end

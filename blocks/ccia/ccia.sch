@@ -40,28 +40,36 @@ C {lab_pin.sym} 100 150 0 0 {name=l31 sig_type=std_logic lab=O2XB}
 C {lab_pin.sym} 0 -200 0 0 {name=l32 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 0 200 0 0 {name=l33 sig_type=std_logic lab=VSS}
 T {INPUT CHOPPERS} 0 180 0 0 0.4 0.4 {}
-C {chopper/chopper.sym} 0 300 0 0 {name=CHI1}
-C {lab_pin.sym} -80 200 0 1 {name=l34 sig_type=std_logic lab=IN1P}
-C {lab_pin.sym} -80 240 0 1 {name=l35 sig_type=std_logic lab=IN1N}
-C {lab_pin.sym} 80 280 0 0 {name=l36 sig_type=std_logic lab=C1P}
-C {lab_pin.sym} 80 320 0 0 {name=l37 sig_type=std_logic lab=C1N}
-C {lab_pin.sym} -80 280 0 1 {name=l38 sig_type=std_logic lab=C1S}
-C {lab_pin.sym} -80 320 0 1 {name=l39 sig_type=std_logic lab=C1SB}
-C {lab_pin.sym} -80 360 0 1 {name=l40 sig_type=std_logic lab=C1X}
-C {lab_pin.sym} -80 400 0 1 {name=l41 sig_type=std_logic lab=C1XB}
-C {lab_pin.sym} 0 80 0 0 {name=l42 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 0 520 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {chopper/chopper.sym} 400 300 0 0 {name=CHI2}
-C {lab_pin.sym} 320 200 0 1 {name=l44 sig_type=std_logic lab=IN2P}
-C {lab_pin.sym} 320 240 0 1 {name=l45 sig_type=std_logic lab=IN2N}
-C {lab_pin.sym} 480 280 0 0 {name=l46 sig_type=std_logic lab=C2P}
-C {lab_pin.sym} 480 320 0 0 {name=l47 sig_type=std_logic lab=C2N}
-C {lab_pin.sym} 320 280 0 1 {name=l48 sig_type=std_logic lab=C2S}
-C {lab_pin.sym} 320 320 0 1 {name=l49 sig_type=std_logic lab=C2SB}
-C {lab_pin.sym} 320 360 0 1 {name=l50 sig_type=std_logic lab=C2X}
-C {lab_pin.sym} 320 400 0 1 {name=l51 sig_type=std_logic lab=C2XB}
-C {lab_pin.sym} 400 80 0 0 {name=l52 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 400 520 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {input_chopper/input_chopper.sym} 0 300 0 0 {name=CHI1}
+C {lab_pin.sym} -100 120 0 1 {name=l281 sig_type=std_logic lab=IN1P}
+C {lab_pin.sym} -100 160 0 1 {name=l282 sig_type=std_logic lab=IN1N}
+C {lab_pin.sym} 100 120 0 0 {name=l283 sig_type=std_logic lab=C1P}
+C {lab_pin.sym} 100 160 0 0 {name=l284 sig_type=std_logic lab=C1N}
+C {lab_pin.sym} -40 60 0 1 {name=l285 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 40 540 0 0 {name=l286 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -100 200 0 1 {name=l287 sig_type=std_logic lab=I1SP}
+C {lab_pin.sym} -100 240 0 1 {name=l288 sig_type=std_logic lab=I1SPB}
+C {lab_pin.sym} -100 280 0 1 {name=l289 sig_type=std_logic lab=I1SN}
+C {lab_pin.sym} -100 320 0 1 {name=l290 sig_type=std_logic lab=I1SNB}
+C {lab_pin.sym} -100 360 0 1 {name=l291 sig_type=std_logic lab=I1XP}
+C {lab_pin.sym} -100 400 0 1 {name=l292 sig_type=std_logic lab=I1XPB}
+C {lab_pin.sym} -100 440 0 1 {name=l293 sig_type=std_logic lab=I1XN}
+C {lab_pin.sym} -100 480 0 1 {name=l294 sig_type=std_logic lab=I1XNB}
+C {input_chopper/input_chopper.sym} 400 300 0 0 {name=CHI2}
+C {lab_pin.sym} 300 120 0 1 {name=l295 sig_type=std_logic lab=IN2P}
+C {lab_pin.sym} 300 160 0 1 {name=l296 sig_type=std_logic lab=IN2N}
+C {lab_pin.sym} 500 120 0 0 {name=l297 sig_type=std_logic lab=C2P}
+C {lab_pin.sym} 500 160 0 0 {name=l298 sig_type=std_logic lab=C2N}
+C {lab_pin.sym} 360 60 0 1 {name=l299 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 440 540 0 0 {name=l300 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 200 0 1 {name=l301 sig_type=std_logic lab=I2SP}
+C {lab_pin.sym} 300 240 0 1 {name=l302 sig_type=std_logic lab=I2SPB}
+C {lab_pin.sym} 300 280 0 1 {name=l303 sig_type=std_logic lab=I2SN}
+C {lab_pin.sym} 300 320 0 1 {name=l304 sig_type=std_logic lab=I2SNB}
+C {lab_pin.sym} 300 360 0 1 {name=l305 sig_type=std_logic lab=I2XP}
+C {lab_pin.sym} 300 400 0 1 {name=l306 sig_type=std_logic lab=I2XPB}
+C {lab_pin.sym} 300 440 0 1 {name=l307 sig_type=std_logic lab=I2XN}
+C {lab_pin.sym} 300 480 0 1 {name=l308 sig_type=std_logic lab=I2XNB}
 T {CIN OF CHANNEL 1, TEN 100 FF UNITS A SIDE} 0 480 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CIN1P0 w=8.11u l=8.11u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l54 sig_type=std_logic lab=SP}
@@ -305,6 +313,7 @@ C {lab_pin.sym} 400 5320 0 0 {name=l215 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 30 2900 0 0 {name=l216 sig_type=std_logic lab=VBP}
 T {DC SERVO LOOPS} 0 5800 0 0 0.4 0.4 {}
 C {servo/servo.sym} 0 6000 0 0 {name=SERVO1}
+C {lab_pin.sym} -40 6300 0 1 {name=l387 sig_type=std_logic lab=RS}
 C {lab_pin.sym} -100 5760 0 1 {name=l217 sig_type=std_logic lab=OUT1P}
 C {lab_pin.sym} -100 5800 0 1 {name=l218 sig_type=std_logic lab=OUT1N}
 C {lab_pin.sym} -100 5840 0 1 {name=l219 sig_type=std_logic lab=SP}
@@ -314,7 +323,7 @@ C {lab_pin.sym} -100 5960 0 1 {name=l222 sig_type=std_logic lab=C1SB}
 C {lab_pin.sym} -100 6000 0 1 {name=l223 sig_type=std_logic lab=C1X}
 C {lab_pin.sym} -100 6040 0 1 {name=l224 sig_type=std_logic lab=C1XB}
 C {lab_pin.sym} -100 6080 0 1 {name=l225 sig_type=std_logic lab=RST}
-C {lab_pin.sym} -100 6120 0 1 {name=l226 sig_type=std_logic lab=FG}
+C {lab_pin.sym} -100 6120 0 1 {name=l226 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} -100 6160 0 1 {name=l227 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} -100 6200 0 1 {name=l228 sig_type=std_logic lab=VCML}
 C {lab_pin.sym} -100 6240 0 1 {name=l229 sig_type=std_logic lab=RG}
@@ -322,6 +331,7 @@ C {lab_pin.sym} -40 5700 0 1 {name=l230 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 0 5700 0 0 {name=l231 sig_type=std_logic lab=DVDD}
 C {lab_pin.sym} 40 6300 0 0 {name=l232 sig_type=std_logic lab=VSS}
 C {servo/servo.sym} 400 6000 0 0 {name=SERVO2}
+C {lab_pin.sym} 360 6300 0 1 {name=l388 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 300 5760 0 1 {name=l233 sig_type=std_logic lab=OUT2P}
 C {lab_pin.sym} 300 5800 0 1 {name=l234 sig_type=std_logic lab=OUT2N}
 C {lab_pin.sym} 300 5840 0 1 {name=l235 sig_type=std_logic lab=SP}
@@ -331,7 +341,7 @@ C {lab_pin.sym} 300 5960 0 1 {name=l238 sig_type=std_logic lab=C2SB}
 C {lab_pin.sym} 300 6000 0 1 {name=l239 sig_type=std_logic lab=C2X}
 C {lab_pin.sym} 300 6040 0 1 {name=l240 sig_type=std_logic lab=C2XB}
 C {lab_pin.sym} 300 6080 0 1 {name=l241 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 300 6120 0 1 {name=l242 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 300 6120 0 1 {name=l242 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} 300 6160 0 1 {name=l243 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 300 6200 0 1 {name=l244 sig_type=std_logic lab=VCML}
 C {lab_pin.sym} 300 6240 0 1 {name=l245 sig_type=std_logic lab=RG}
@@ -342,38 +352,74 @@ C {servo_bias/servo_bias.sym} 800 6000 0 0 {name=SERVOBIAS}
 C {lab_pin.sym} 700 5960 0 1 {name=l249 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 900 5960 0 0 {name=l250 sig_type=std_logic lab=VCML}
 C {lab_pin.sym} 900 6000 0 0 {name=l251 sig_type=std_logic lab=RG}
-C {lab_pin.sym} 900 6040 0 0 {name=l252 sig_type=std_logic lab=FG}
-C {lab_pin.sym} 700 6000 0 1 {name=l253 sig_type=std_logic lab=FSB}
+C {lab_pin.sym} 700 6040 0 1 {name=l253 sig_type=std_logic lab=PU}
 C {lab_pin.sym} 760 5900 0 1 {name=l254 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 800 6100 0 0 {name=l255 sig_type=std_logic lab=VSS}
-T {POWER-ON RESET: OTA IN UNITY GAIN AND M JOINED TO S WHILE POR IS HIGH} 0 6400 0 0 0.4 0.4 {}
+T {RESET: IN THE RESET STATE S ON Y AND R ON S, AND M ON S UNTIL AFTER THE WINDOW} 0 6400 0 0 0.4 0.4 {}
 C {por/por.sym} 0 6700 0 0 {name=POR}
-C {lab_pin.sym} -40 6600 0 1 {name=l256 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 0 6600 0 0 {name=l257 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 40 6800 0 0 {name=l258 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -100 6660 0 1 {name=l259 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} -100 6700 0 1 {name=l260 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} -100 6740 0 1 {name=l261 sig_type=std_logic lab=C1S}
-C {lab_pin.sym} 100 6660 0 0 {name=l262 sig_type=std_logic lab=POR}
-C {lab_pin.sym} 100 6700 0 0 {name=l263 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 100 6740 0 0 {name=l264 sig_type=std_logic lab=FSB}
+C {lab_pin.sym} -120 6300 0 1 {name=l351 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -120 6340 0 1 {name=l352 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} -120 6380 0 1 {name=l353 sig_type=std_logic lab=C1S}
+C {lab_pin.sym} -120 6420 0 1 {name=l354 sig_type=std_logic lab=C1SB}
+C {lab_pin.sym} -120 6460 0 1 {name=l355 sig_type=std_logic lab=C1X}
+C {lab_pin.sym} -120 6500 0 1 {name=l356 sig_type=std_logic lab=C1XB}
+C {lab_pin.sym} -120 6540 0 1 {name=l357 sig_type=std_logic lab=C2S}
+C {lab_pin.sym} -120 6580 0 1 {name=l358 sig_type=std_logic lab=C2SB}
+C {lab_pin.sym} -120 6620 0 1 {name=l359 sig_type=std_logic lab=C2X}
+C {lab_pin.sym} -120 6660 0 1 {name=l360 sig_type=std_logic lab=C2XB}
+C {lab_pin.sym} -120 6700 0 1 {name=l361 sig_type=std_logic lab=O1SB}
+C {lab_pin.sym} -120 6740 0 1 {name=l362 sig_type=std_logic lab=O1XB}
+C {lab_pin.sym} 120 6300 0 0 {name=l363 sig_type=std_logic lab=PU}
+C {lab_pin.sym} 120 6340 0 0 {name=l364 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 120 6380 0 0 {name=l365 sig_type=std_logic lab=MS}
+C {lab_pin.sym} 120 6420 0 0 {name=l366 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 120 6460 0 0 {name=l367 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 120 6500 0 0 {name=l368 sig_type=std_logic lab=I1SP}
+C {lab_pin.sym} 120 6540 0 0 {name=l369 sig_type=std_logic lab=I1SPB}
+C {lab_pin.sym} 120 6580 0 0 {name=l370 sig_type=std_logic lab=I1SN}
+C {lab_pin.sym} 120 6620 0 0 {name=l371 sig_type=std_logic lab=I1SNB}
+C {lab_pin.sym} 120 6660 0 0 {name=l372 sig_type=std_logic lab=I1XP}
+C {lab_pin.sym} 120 6700 0 0 {name=l373 sig_type=std_logic lab=I1XPB}
+C {lab_pin.sym} 120 6740 0 0 {name=l374 sig_type=std_logic lab=I1XN}
+C {lab_pin.sym} 120 6780 0 0 {name=l375 sig_type=std_logic lab=I1XNB}
+C {lab_pin.sym} 120 6820 0 0 {name=l376 sig_type=std_logic lab=I2SP}
+C {lab_pin.sym} 120 6860 0 0 {name=l377 sig_type=std_logic lab=I2SPB}
+C {lab_pin.sym} 120 6900 0 0 {name=l378 sig_type=std_logic lab=I2SN}
+C {lab_pin.sym} 120 6940 0 0 {name=l379 sig_type=std_logic lab=I2SNB}
+C {lab_pin.sym} 120 6980 0 0 {name=l380 sig_type=std_logic lab=I2XP}
+C {lab_pin.sym} 120 7020 0 0 {name=l381 sig_type=std_logic lab=I2XPB}
+C {lab_pin.sym} 120 7060 0 0 {name=l382 sig_type=std_logic lab=I2XN}
+C {lab_pin.sym} 120 7100 0 0 {name=l383 sig_type=std_logic lab=I2XNB}
+C {lab_pin.sym} -60 6240 0 1 {name=l384 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} -20 6240 0 1 {name=l385 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} 60 7160 0 0 {name=l386 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 6700 0 0 {name=SUP l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 6670 0 0 {name=l265 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 380 6700 0 1 {name=l266 sig_type=std_logic lab=POR}
+C {lab_pin.sym} 380 6700 0 1 {name=l266 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 420 6730 0 0 {name=l267 sig_type=std_logic lab=YN}
 C {lab_pin.sym} 420 6700 0 0 {name=l268 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 660 6700 0 0 {name=SUN l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 6670 0 0 {name=l269 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 640 6700 0 1 {name=l270 sig_type=std_logic lab=POR}
+C {lab_pin.sym} 640 6700 0 1 {name=l270 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 680 6730 0 0 {name=l271 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 680 6700 0 0 {name=l272 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 6700 0 0 {name=SMP l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 6670 0 0 {name=l273 sig_type=std_logic lab=MP}
-C {lab_pin.sym} 900 6700 0 1 {name=l274 sig_type=std_logic lab=POR}
+C {lab_pin.sym} 900 6700 0 1 {name=l274 sig_type=std_logic lab=MS}
 C {lab_pin.sym} 940 6730 0 0 {name=l275 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 940 6700 0 0 {name=l276 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 6700 0 0 {name=SMN l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 6670 0 0 {name=l277 sig_type=std_logic lab=MN}
-C {lab_pin.sym} 1160 6700 0 1 {name=l278 sig_type=std_logic lab=POR}
+C {lab_pin.sym} 1160 6700 0 1 {name=l278 sig_type=std_logic lab=MS}
 C {lab_pin.sym} 1200 6730 0 0 {name=l279 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1200 6700 0 0 {name=l280 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 6700 0 0 {name=SRP l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 6670 0 0 {name=l343 sig_type=std_logic lab=RP}
+C {lab_pin.sym} 1420 6700 0 1 {name=l344 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 1460 6730 0 0 {name=l345 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1460 6700 0 0 {name=l346 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 6700 0 0 {name=SRN l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 6670 0 0 {name=l347 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 1680 6700 0 1 {name=l348 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 1720 6730 0 0 {name=l349 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1720 6700 0 0 {name=l350 sig_type=std_logic lab=VSS}

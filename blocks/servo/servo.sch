@@ -13,6 +13,7 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=SB}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=X}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=XB}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=RST}
+C {ipin.sym} -400 640 0 0 {name=p17 lab=RS}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=FG}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=VBP}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=VCML}
@@ -31,17 +32,67 @@ C {lab_pin.sym} 280 370 0 0 {name=l5 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 240 400 0 1 {name=l6 sig_type=std_logic lab=RG}
 C {lab_pin.sym} 280 430 0 0 {name=l7 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 280 400 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {FAST-SETTLING RESISTORS, ON DURING THE WINDOW} 0 680 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=FP l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l9 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} -20 800 0 1 {name=l10 sig_type=std_logic lab=FG}
-C {lab_pin.sym} 20 830 0 0 {name=l11 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 20 800 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=FN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 770 0 0 {name=l13 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 240 800 0 1 {name=l14 sig_type=std_logic lab=FG}
-C {lab_pin.sym} 280 830 0 0 {name=l15 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 280 800 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {FAST-SETTLING RESISTORS: SIX LONG NMOS IN SERIES A SIDE, IN STRONG INVERSION WITH FG ON DVDD DURING THE WINDOW} 0 680 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=FP1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l115 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} -20 800 0 1 {name=l116 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 20 830 0 0 {name=l117 sig_type=std_logic lab=FP_1}
+C {lab_pin.sym} 20 800 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=FP2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 770 0 0 {name=l119 sig_type=std_logic lab=FP_1}
+C {lab_pin.sym} 240 800 0 1 {name=l120 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 280 830 0 0 {name=l121 sig_type=std_logic lab=FP_2}
+C {lab_pin.sym} 280 800 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 800 0 0 {name=FP3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 770 0 0 {name=l123 sig_type=std_logic lab=FP_2}
+C {lab_pin.sym} 500 800 0 1 {name=l124 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 540 830 0 0 {name=l125 sig_type=std_logic lab=FP_3}
+C {lab_pin.sym} 540 800 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 800 0 0 {name=FP4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 770 0 0 {name=l127 sig_type=std_logic lab=FP_3}
+C {lab_pin.sym} 760 800 0 1 {name=l128 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 800 830 0 0 {name=l129 sig_type=std_logic lab=FP_4}
+C {lab_pin.sym} 800 800 0 0 {name=l130 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 800 0 0 {name=FP5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 0 {name=l131 sig_type=std_logic lab=FP_4}
+C {lab_pin.sym} 1020 800 0 1 {name=l132 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 1060 830 0 0 {name=l133 sig_type=std_logic lab=FP_5}
+C {lab_pin.sym} 1060 800 0 0 {name=l134 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 800 0 0 {name=FP6 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 770 0 0 {name=l135 sig_type=std_logic lab=FP_5}
+C {lab_pin.sym} 1280 800 0 1 {name=l136 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 1320 830 0 0 {name=l137 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} 1320 800 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=FN1 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l155 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} -20 1000 0 1 {name=l156 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 20 1030 0 0 {name=l157 sig_type=std_logic lab=FN_1}
+C {lab_pin.sym} 20 1000 0 0 {name=l158 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1000 0 0 {name=FN2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 970 0 0 {name=l159 sig_type=std_logic lab=FN_1}
+C {lab_pin.sym} 240 1000 0 1 {name=l160 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 280 1030 0 0 {name=l161 sig_type=std_logic lab=FN_2}
+C {lab_pin.sym} 280 1000 0 0 {name=l162 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1000 0 0 {name=FN3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 970 0 0 {name=l163 sig_type=std_logic lab=FN_2}
+C {lab_pin.sym} 500 1000 0 1 {name=l164 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 540 1030 0 0 {name=l165 sig_type=std_logic lab=FN_3}
+C {lab_pin.sym} 540 1000 0 0 {name=l166 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1000 0 0 {name=FN4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 970 0 0 {name=l167 sig_type=std_logic lab=FN_3}
+C {lab_pin.sym} 760 1000 0 1 {name=l168 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 800 1030 0 0 {name=l169 sig_type=std_logic lab=FN_4}
+C {lab_pin.sym} 800 1000 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1000 0 0 {name=FN5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 970 0 0 {name=l171 sig_type=std_logic lab=FN_4}
+C {lab_pin.sym} 1020 1000 0 1 {name=l172 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 1060 1030 0 0 {name=l173 sig_type=std_logic lab=FN_5}
+C {lab_pin.sym} 1060 1000 0 0 {name=l174 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1000 0 0 {name=FN6 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 970 0 0 {name=l175 sig_type=std_logic lab=FN_5}
+C {lab_pin.sym} 1280 1000 0 1 {name=l176 sig_type=std_logic lab=FG}
+C {lab_pin.sym} 1320 1030 0 0 {name=l177 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 1320 1000 0 0 {name=l178 sig_type=std_logic lab=VSS}
 T {INTEGRATOR AMPLIFIER} 0 1080 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MT l=4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l17 sig_type=std_logic lab=TL}
@@ -128,7 +179,7 @@ C {lab_pin.sym} 0 2030 0 0 {name=l78 sig_type=std_logic lab=VGN}
 C {sg13g2_pr/cap_cmim.sym} 260 2000 0 0 {name=CIB w=51.6u l=51.6u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 1970 0 0 {name=l79 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 260 2030 0 0 {name=l80 sig_type=std_logic lab=VGP}
-T {RESET} 0 2280 0 0 0.4 0.4 {}
+T {RESET: C_INT SHORTED WHILE RST HOLDS, AND VGP AND VGN ON THE INPUTS AND CMX ON OB IN THE RESET STATE} 0 2280 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=SA l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l81 sig_type=std_logic lab=OA}
 C {lab_pin.sym} -20 2400 0 1 {name=l82 sig_type=std_logic lab=RST}
@@ -139,6 +190,21 @@ C {lab_pin.sym} 280 2370 0 0 {name=l85 sig_type=std_logic lab=OB}
 C {lab_pin.sym} 240 2400 0 1 {name=l86 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 280 2430 0 0 {name=l87 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 280 2400 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2400 0 0 {name=SC l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2370 0 0 {name=l103 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} 500 2400 0 1 {name=l104 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 540 2430 0 0 {name=l105 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 540 2400 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 2400 0 0 {name=SD l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 2370 0 0 {name=l107 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 760 2400 0 1 {name=l108 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 800 2430 0 0 {name=l109 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 800 2400 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2400 0 0 {name=SE l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2370 0 0 {name=l111 sig_type=std_logic lab=CMX}
+C {lab_pin.sym} 1020 2400 0 1 {name=l112 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 1060 2430 0 0 {name=l113 sig_type=std_logic lab=OB}
+C {lab_pin.sym} 1060 2400 0 0 {name=l114 sig_type=std_logic lab=VSS}
 T {CHOPPER AND INJECTION} 0 2680 0 0 0.4 0.4 {}
 C {chopper/chopper.sym} 0 2800 0 0 {name=CH}
 C {lab_pin.sym} -80 2700 0 1 {name=l89 sig_type=std_logic lab=OA}

@@ -35,6 +35,9 @@ B 5 -102.5 37.5 -97.5 42.5 {name=XB dir=in}
 L 4 -100 80 -80 80 {}
 T {RST} -75 73 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=RST dir=in}
+L 4 -40 300 -40 280 {}
+T {RS} -35 280 0 0 0.2 0.2 {}
+B 5 -42.5 297.5 -37.5 302.5 {name=RS dir=in}
 L 4 -100 120 -80 120 {}
 T {FG} -75 113 0 0 0.2 0.2 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=FG dir=in}

@@ -17,12 +17,9 @@ B 5 97.5 -42.5 102.5 -37.5 {name=VCML dir=out}
 L 4 80 0 100 0 {}
 T {RG} 75 -7 0 1 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=RG dir=out}
-L 4 80 40 100 40 {}
-T {FG} 75 33 0 1 0.2 0.2 {}
-B 5 97.5 37.5 102.5 42.5 {name=FG dir=out}
-L 4 -100 0 -80 0 {}
-T {FSB} -75 -7 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=FSB dir=in}
+L 4 -100 40 -80 40 {}
+T {PU} -75 33 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=PU dir=in}
 L 4 -40 -100 -40 -80 {}
 T {AVDD} -35 -100 0 0 0.2 0.2 {}
 B 5 -42.5 -102.5 -37.5 -97.5 {name=AVDD dir=inout}

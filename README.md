@@ -44,8 +44,8 @@ make test
 | benches/ota/ | the OTA's ngspice decks, their measurements and the script that writes doc/ota_table.md |
 | blocks/primitives/ | the schematics and generator of the signed-off primitive cells |
 | blocks/ota_input_stage/ | the OTA's NMOS and PMOS input pairs |
-| blocks/ccia/, blocks/chopper/, blocks/divider/, blocks/pseudo_resistor/ | the CCIA's top schematic and symbol and its sub-cells, each with the netlist xschem writes |
-| benches/ccia/, benches/divider/, benches/fft.py | the CCIA's tone, xtalk, offset, noise and servo benches, the runner that replays the divider and the power-on reset, the crossings and run-time tables, the design run with an ideal divider, the divider's own bench, and the coherent FFT |
+| blocks/ccia/, blocks/chopper/, blocks/input_chopper/, blocks/divider/, blocks/pseudo_resistor/, blocks/servo/, blocks/servo_bias/, blocks/por/ | the CCIA's top schematic and symbol and its sub-cells, each with the netlist xschem writes |
+| benches/ccia/, benches/divider/, benches/fft.py | the CCIA's tone, xtalk, offset, noise, servo, start-up and fast-resistor benches, the runner that replays the divider and the reset, the servos' state guard, the crossings and run-time tables, the design run with an ideal divider, the divider's own bench, and the coherent FFT |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, with tests/cases for inputs we write and tests/faults for planted bugs |
 | doc/ | the design review table and engineering notes (sizing, supply rejection, CCIA and VGA rules) |
@@ -60,7 +60,7 @@ The OTA (blocks/ota/ota.sch) is a fully differential, cascoded current-reuse amp
 
 ## CCIA
 
-The CCIA's schematic (blocks/ccia/ccia.sch) holds the divider (long-channel static flip-flops), two input and two output choppers, Cin and the T-bridges as repeated 100 fF cap_cmim units, the OTA, pseudo-resistors for the DC levels of S and M, a DC servo per channel (blocks/servo, with its bias in blocks/servo_bias) and the power-on reset (blocks/por), which holds the OTA in unity gain and M on S after AVDD rises and counts the servos' fast-settling window in f1 periods. `signoff run signoff/ccia.toml` runs four benches on it: tone (200 Hz), xtalk (500 Hz on channel 1) and offset (the tone bench with 50 mV on either channel or both), each simulated with the divider and the reset replayed from their own short runs (benches/ccia/partition.py), and noise (benches/ccia/noise.sp, `.noise` at 10 kHz with RSTN low). On the schematic the gain, noise, crosstalk, mismatch_corners and supply_current rows are met at every corner with both servos, and the c3_halved and f2_is_3f1 faults are caught (figures in signoff/pending and doc/ccia.rst). The offset rows are judged and missed: with 50 mV on both channels the gains hold, with 50 mV on one channel alone the servos do not capture it. The servo's own figures (time constant, noise at 10 Hz, supply rejection) come from benches/ccia/servo.sp and servo_psrr.sp. doc/ccia.rst describes the block and the split, doc/ccia_runtimes.md the run times and doc/ccia_crossings.md the corner crossings. With the divider replaced by ideal sources, `python3 benches/ccia/ideal_divider.py` gives the analog path's figures in doc/ccia_ideal_divider.md.
+The CCIA's schematic (blocks/ccia/ccia.sch) holds the divider (long-channel static flip-flops), two input choppers (blocks/input_chopper, each half on drives of its own) and two output choppers, Cin and the T-bridges as repeated 100 fF cap_cmim units, the OTA, pseudo-resistors for the DC levels of S and M, a DC servo per channel (blocks/servo, with its bias in blocks/servo_bias) and the reset (blocks/por). After the power-on detector's release or RSTN's rise, whichever is later, the reset holds S on Y, M on S and each Cin on the mean of its two phases for one to two f1 periods, then opens the servos' fast-settling window at a gain of 10 for six f1 periods, and releases M at the end of the next hold. `signoff run signoff/ccia.toml` runs four benches on it: tone (200 Hz), xtalk (500 Hz on channel 1) and offset (the tone bench with 50 mV on either channel or both), each started from the discharged state at AVDD's rise and simulated with the divider and the reset replayed from their own short runs (benches/ccia/partition.py), and noise (benches/ccia/noise.py, `.noise` at 10 kHz with RSTN low). Every transient run is void unless both servos are off their rails and their bias settled when the window opens. On the schematic the gain, crosstalk, mismatch, mismatch_corners, supply_current and offset rows are met at every corner with the servos at work, and the c3_halved fault is caught (figures in signoff/pending and doc/ccia.rst). The noise rows read 51.99 nV/√Hz at ff_hot and have no figure at tt and ss_cold, where the bench's operating point is reached only by ngspice's transient fallback, which the bench refuses. Two targets of the plan are listed misses: the window leaves 150 µV to 380 µV of input offset against 0.1 mV, and Y moves up to 0.34 V per side in the window with one channel's offset (0.68 V with both) against 0.3 V. The servo's own figures come from the servo, servo_psrr, startup and fast_resistor benches (`signoff sim signoff/ccia.toml BENCH --schematic`). doc/ccia.rst describes the block, the reset sequence and the split, and doc/ccia_runtimes.md the run times. doc/ccia_crossings.md and doc/ccia_ideal_divider.md are from the block before the servos and were not rerun.
 
 ## Cells
 
@@ -73,4 +73,4 @@ The figures are from `make signoff` on 2026-12-23 (report in build/signoff/primi
 | cc_pair_p | two sg13_hv_pmos of w = 20 µm, l = 2 µm, ng = 4, in two rows (AB over BA) with dummies, n-well with a closed n+ tap ring, p+ ring | pass | pass | pass | 511.0 |
 | ota_input_stage | the NMOS pair (w = 176 µm, l = 1 µm, ng = 32) and the PMOS pair (w = 144 µm, l = 1 µm, ng = 16), each in two rows of four units (AB AB over BA BA), in one p+ ring | pass | pass | pass | 2621 |
 
-`signoff run signoff/primitives.toml` ends `SIGNOFF OPEN`: the cap_ratio row waits for the cap array and the shield_strip_removed fault for the shielded route. `signoff run signoff/ccia.toml` ends `SIGNOFF OPEN`: the CCIA has a schematic but no layout, so every row stays pending, those met on the schematic with their figures, the offset rows are missed, and the quiet bench, the recovery run, the Verilog-A model and two faults are not built yet. signoff/pending gives each reason.
+`signoff run signoff/primitives.toml` ends `SIGNOFF OPEN`: the cap_ratio row waits for the cap array and the shield_strip_removed fault for the shielded route. `signoff run signoff/ccia.toml` ends `SIGNOFF OPEN`: the CCIA has a schematic but no layout, so every row stays pending, those met on the schematic with their figures, and the quiet bench, the recovery run, the Verilog-A model and two faults are not built yet. signoff/pending gives each reason.
