@@ -65,7 +65,7 @@ A 6 ms run of the whole block at a 20 ns step would take well over ten minutes, 
 
 * The divider part runs the divider cell of the netlist under test, loaded by the four choppers with their analog terminals at 1.65 V, from CLK and RSTN as the bench deck gives them, for 152 CLK periods after RSTN rises, with a 20 ns maximum step. At sf_cold its operating point failed by every method until SPARSE's pivot bounds were lowered (pivtol = 10⁻³⁰, pivrel = 10⁻⁶), as in the noise bench.
 * The period P of the outputs is read from two like edges of C1S and must be a whole number of CLK periods. The repeat starts in the middle of the first long edge-free stretch after the first edge (within 90 % of the longest, on the replay's 5 ns grid). Every output edge after that start must come again P later within 2 ns, and every edge after the first P must have come P earlier, or the run fails.
-* The analog part runs the bench deck on the same netlist with the divider cell replaced by PWL sources that replay each output, each edge as one straight ramp through its 50 % crossing, as steep as the recorded edge between 10 % and 90 %, on a 5 ns grid that merges the breakpoints of neighbouring edges (the 50 % crossings move by 2.1 ns at most), repeated from the start with ngspice's r=. Their levels scale with v(DVDD). A replay in which both NMOS or both PMOS switches of one chopper side could conduct at once is refused. CLK is held still there, because nothing but the divider reads it.
+* The analog part runs the bench deck on the same netlist with the divider cell replaced by PWL sources that replay each output, each edge as one straight ramp through its 50 % crossing, as steep as the recorded edge between 10 % and 90 %, on a 5 ns grid that merges the breakpoints of neighbouring edges (the 50 % crossings move by 2.1 ns at most). The record repeats from the start with ngspice's r=, and the analog deck writes every repeat out to its stop time, so that an edge of the divider and an edge of the reset at one moment are one breakpoint (see "Run time"). Their levels scale with v(DVDD). A replay in which both NMOS or both PMOS switches of one chopper side could conduct at once is refused. CLK is held still there, because nothing but the divider reads it.
 * The record is made once per corner, divider and bench clock, and shared by every run that needs it (build/partition, under a lock). A mismatch sample shares its corner's nominal record unless ``--own-divider`` is given. The f2_is_3f1 fault changes the divider cell, so its record is its own.
 
 The noise bench holds RSTN low, so the divider sits in its reset state and is simulated whole.
@@ -82,7 +82,23 @@ What the split leaves out:
 Run time
 --------
 
-doc/ccia_runtimes.md gives the time of every ngspice run of ``signoff run signoff/ccia.toml``, written by ``python3 benches/ccia/runtimes.py build/signoff/ccia/spec --out doc/ccia_runtimes.md`` from the run it names. The local ``make signoff`` of this issue's tree took 3562 s on 8 cores, of which the faults took 1851 s, against 2490 s for the whole clean-clone .ci/run of commit 02adef3 on the same machine. What the reset sequence added: the reset part runs 13 divider periods of a cell of some 330 devices (about 300 s a corner, and more for the f2_is_3f1 fault, whose f1 period is 150 µs), each transient run is 0.5 ms longer because the tones start at 1 ms, and an offset case takes 114 s to 165 s. Cutting the CCIA's sign-off to CI's hour on two cores is issue 19.
+doc/ccia_runtimes.md gives the time of every ngspice run of ``signoff run signoff/ccia.toml``, written by ``python3 benches/ccia/runtimes.py build/signoff/ccia/spec --out doc/ccia_runtimes.md`` from the run it names. The local ``make signoff`` of commit 905fbbb took 3562 s on 8 cores, of which the faults took 1851 s, against 2490 s for the whole clean-clone .ci/run of commit 02adef3 on the same machine. What the reset sequence added: the reset part runs 13 divider periods of a cell of some 330 devices, each transient run is 0.5 ms longer because the tones start at 1 ms, and an offset case takes 114 s to 165 s.
+
+signoff gives each fault's run of its row the cores divided by the number of faults in the specification (four), so on two cores the f2_is_3f1 fault runs its divider and reset records and its three xtalk runs one after the other on one core, after every row has run. That chain sets the end of a two-core run more than any row does.
+
+The cuts of issue 19 so far, each measured side by side on one deck in one session (2026-12-24, on a machine loaded with other runs, so times are compared only within a line):
+
+* The replays written out on one grid. In commit 905fbbb the reset's periodic drives sat half a grid step (2.5 ns) off the divider's, so each chopper transition carried twice the breakpoints, each followed by a climb of the step. Written out to the deck's stop time, every moment has one spelling in every source, and edges of one moment share one breakpoint (partition.py's ``unrolled``). The tone run at tt went from 33,450 to 27,685 time points and 101,635 to 85,611 iterations; the xtalk runs from 100,039–101,555 to 96,270–97,570 points. The figures moved: (G1 − G2)/G1 at tt from −0.0174 % to −0.0277 %, the gains by 0.0006 dB at most, THD from −71.94 dB to −72.35 dB, the AVDD current by 0.00002 µA; crosstalk from −99.28 dB to −97.76 dB at tt, from −89.15 dB to −90.41 dB at ss_cold and from −81.12 dB to −80.55 dB at ff_hot. The mismatch and crosstalk moves are larger than issue 19 allows for a cut (0.005 % and 1 dB), and they are taken because the old replay was the one in error: it put the 16 input-chopper drives 2.5 ns later than the reset part had recorded them, and the new one puts them where they were recorded. Both figures are that sensitive to edge timing: moving the xtalk window's start from 2 ms to 1.75 ms moves the tt figure by 8 dB, and (G1 − G2)/G1 moves by 0.04 % with the tone window's start (below).
+* The reset part at a 250 ns maximum step instead of 20 ns. Every edge of the reset's logic follows a replayed divider edge, which is a breakpoint. Against the 20 ns record, no output edge moved by more than 0.42 ns at tt, ss_cold and ff_hot, less than a tenth of the 5 ns grid, but the power-on detector's PU, an analog edge at 43 µs to 61 µs that gates the servo bias's start-up, moved by 54 ns to 151 ns. The reset part at tt went from 70,609 to 10,595 time points and from 243 s to 52 s. The tone run at tt on the new record read the same gains to 0.0001 dB, (G1 − G2)/G1 −0.0290 % against −0.0277 %, THD −71.64 dB against −72.35 dB and the same current.
+* The mismatch samples' short form: partition.py runs a sample of the tone bench (told by the statistical models in signoff's header) with reltol = 10⁻² instead of 5·10⁻³ and prints only gain_diff_pct, on which the mismatch row judges it. On the tt deck with the replays written out, the short form took 23,550 time points against 27,685 and gave (G1 − G2)/G1 of −0.0319 % against −0.0277 %, within the 0.005 % that the plan allows. Its gains moved by 0.0014 dB and its THD by 0.86 dB, so neither is printed. ``--full-sample`` runs a sample in the full form. Before the replays were written out, the same comparison gave −0.0187 % against −0.0174 % and THD 1.05 dB apart.
+* The noise bench: its operating point now takes three runs (see "The noise bench") and the three corners 522 s of CPU in all, against 728 s for the void runs of commit 905fbbb.
+
+Tried and not taken:
+
+* reltol = 10⁻² in the offset bench: six cases at tt moved their gains by up to 0.0115 dB (both_minus, channel 2), more than the 0.01 dB that issue 19 allows.
+* A shorter settling before the xtalk window: the figure moved by 8.4 dB at tt, 3.9 dB at ss_cold and 2.1 dB at ff_hot with the window starting at 1.75 ms instead of 2 ms, in the same run.
+* A shorter window for the samples, fitting a sine, a cosine and an offset at 200 Hz: over half the tone's period, (G1 − G2)/G1 read −0.103 % against the FFT's −0.017 %, because the output still drifts.
+* A shorter settling before the tone window: (G1 − G2)/G1 moved by 0.044 % with the window from 1.75 ms, in the same run. The figure therefore carries a settling error of some 0.03 % at the 2 ms start as well, from channel 2's cosine, whose low-passed step at 1 ms decays with a time constant of 0.21 ms; the mismatch rows are 1.5 % wide.
 
 Corner crossings
 ----------------
@@ -101,7 +117,7 @@ The leak from channel 1 to channel 2 sits some 100 dB below channel 1's output, 
 benches/ccia/xtalk.sp therefore has a 50 ns maximum step, which takes an xtalk run from about 31 s to 87 s. With it the records of the .ci/run of e2f3d8b give −96.5 dB at tt, −94.8 dB at ss_cold and −103.0 dB at ff_hot. The remaining gap to the whole block (−96.5 dB against −107.1 dB at tt) is the split's and the step's; both meet the crosstalk row and its stretch row. Channel 1's 500 Hz output in the whole run is 0.06 dB below the split's with the 1 µs step (0.1930 V against 0.1943 V). The tone bench keeps its 1 µs step, because its rows are 0.25 dB wide or more and a 50 ns step would triple the 40 mismatch samples' time; no whole tone run has been made (about 80 minutes on one thread).
 
 
-With the servos at work and the reset sequence, ``signoff sim signoff/ccia.toml xtalk --schematic`` gives −99.3 dB at tt, −89.2 dB at ss_cold and −81.1 dB at ff_hot. The xtalk deck now uses gear integration, because with the trapezoidal rule the run stopped at 3.79 ms at ss_cold. The same stop came back with gear until the reset's replayed drives of the input choppers were moved half a grid step off the divider's: each replay repeats over its own r= and length, their floating-point periods differed by some 10⁻²⁰ s, and breakpoints that fell on one moment drifted 6·10⁻²⁰ s apart. The rise at ff_hot from −104.4 dB before the servos, and how to close it, is issue 18.
+With the servos at work and the reset sequence, ``signoff sim signoff/ccia.toml xtalk --schematic`` gives −99.3 dB at tt, −89.2 dB at ss_cold and −81.1 dB at ff_hot. The xtalk deck now uses gear integration, because with the trapezoidal rule the run stopped at 3.79 ms at ss_cold. The same stop came back with gear while each replay repeated over its own r= and length: their floating-point periods differed by some 10⁻²⁰ s, and breakpoints that fell on one moment drifted 6·10⁻²⁰ s apart. Commit 905fbbb moved the reset's replayed drives half a grid step off the divider's for that; the replays are now written out on one grid instead (see "Run time"), which puts the reset's drives back where the reset part recorded them. The rise at ff_hot from −104.4 dB before the servos, and how to close it, is issue 18.
 
 The noise bench
 ---------------
@@ -115,7 +131,13 @@ benches/ccia/noise.sp runs ``.noise`` from each channel's differential input to 
 
 Before the servos the figures were 45.12 nV/√Hz at tt, 39.97 at ss_cold and 50.08 at ff_hot, both channels (signoff run signoff/ccia.toml). The first servo's figures (46.21 to 51.99) came from operating points with its integrators latched at 3.19 V to 3.24 V and are struck.
 
-With the reset sequence no operating-point method reached the block's DC state by itself: gmin and source stepping failed at tt and ss_cold, the transient fallback of 100 µs to 150 µs failed at ss_cold, and where it finished at tt it left a state whose ``.ac`` passed nothing through the input chopper (the bench read 6·10¹¹ nV/√Hz). benches/ccia/noise.py therefore first settles the block by a transient from the discharged state, with RSTN low, the supplies rising in 10 µs as in the transient benches, the divider held in phase 0 and a 20 ns step, for 150 µs, past the power-on detector's release. Every node voltage at its end becomes a ``.nodeset`` of the bench deck, and an operating point that ngspice reaches only by its transient fallback voids the run. At ff_hot source stepping converges from that node set, and both channels read 51.99 nV/√Hz (``signoff sim signoff/ccia.toml noise --schematic``). At tt and ss_cold gmin and source stepping still fail from it and the run is void, so the noise rows have no figure there and stand in signoff/pending. A node set taken from a converged operating point does converge at once: at tt, from the operating point that followed a 200 µs transient fallback, the plain operating point took 6 s and gave 46.21 nV/√Hz on both channels (a deck outside the repository). The settling transient's end is not close enough to the DC state, whose pseudo-resistor nodes settle over seconds. An operating point without the fallback at every corner is issue 19. tests/test_noise.py compares the tt figure with the OTA's input noise from doc/ota_table.md times the noise gain, plus the pseudo-resistors, 44.4 nV/√Hz by hand, and is a listed miss while the bench is void at tt.
+With the reset sequence no operating-point method reached the block's DC state by itself: gmin and source stepping failed at tt and ss_cold, the transient fallback of 100 µs to 150 µs failed at ss_cold, and where it finished at tt it left a state whose ``.ac`` passed nothing through the input chopper (the bench read 6·10¹¹ nV/√Hz). benches/ccia/noise.py therefore reaches the operating point in three runs:
+
+1. A transient from the discharged state, with RSTN low, the supplies rising in 10 µs as in the transient benches, the divider held in phase 0 and a 20 ns step, for 150 µs, past the power-on detector's release. Every node voltage at its end becomes a ``.nodeset``.
+2. The bench deck from that node set, brought to DC by ngspice's transient operating point (``optran`` over 100 µs, then ``op``), which prints every node voltage. This run may use the fallback: it only finds the nodes.
+3. The bench deck with those nodes as its node set: a plain operating point, then ``.noise``. This run is void when ngspice reaches its operating point only by the transient fallback, so the figure comes from a state that Newton converged on.
+
+The settling transient's end alone is not close enough to the DC state, whose pseudo-resistor nodes settle over seconds: from it gmin and source stepping failed at tt and ss_cold. From the second run's nodes the plain operating point converges at every corner. ``signoff sim signoff/ccia.toml noise --schematic`` (this session, 2026-12-24) gives 46.215 nV/√Hz at tt, 40.955 at ss_cold and 51.995 at ff_hot, the same on both channels, against 60: the noise rows are met on the schematic at every corner. The three corners took 522 s of CPU in all (3 min 37 s on 8 cores). tests/test_noise.py compares the tt figure with the OTA's input noise from doc/ota_table.md times the noise gain, plus the pseudo-resistors, 44.4 nV/√Hz by hand, within 15 %.
 
 With RSTN low the reset holds the integrators, and the servos' other reset switches (each virtual ground on its input, CMX on OB) stay open, because they close in the reset state only. Closed on RSTN low as well, they would tie each servo amplifier's output to a CCIA output, which is a change of the signal path.
 

@@ -115,8 +115,9 @@ def test_sine_fit_reads_a_known_sine():
 
 def test_gain_by_fft_against_a_sine_fit_and_the_bridge(tone_traces):
     fft, traces = tone_traces
-    figures = fft.tone_figures(traces, 200.0, 5e-3, 1.5e-3)
-    assert sine_fit_gain(fft, traces, 1.5e-3, 5e-3, 200.0) == pytest.approx(figures["gain_ch1_db"], abs=0.02)
+    # the window of signoff/ccia.toml's tone bench: 5 ms after 2 ms of settling
+    figures = fft.tone_figures(traces, 200.0, 5e-3, 2e-3)
+    assert sine_fit_gain(fft, traces, 2e-3, 5e-3, 200.0) == pytest.approx(figures["gain_ch1_db"], abs=0.02)
     # Cin/Cfb from the unit counts: ten units over 1 * 1 / (1 + 1 + 8), 40 dB, less the loop and Y to S losses
     assert figures["gain_ch1_db"] == pytest.approx(20 * math.log10(10 / (1 * 1 / 10)), abs=0.5)
     assert figures["gain_ch2_db"] == pytest.approx(40.0, abs=0.5)
@@ -125,10 +126,10 @@ def test_gain_by_fft_against_a_sine_fit_and_the_bridge(tone_traces):
 def test_crosstalk_by_fft_against_a_sine_fit(xtalk_traces):
     """Channel 2's 500 Hz content over channel 1's, by a sine fit of each low-passed output over the window."""
     fft, traces = xtalk_traces
-    figure = fft.xtalk_figures(traces, 500.0, 2e-3, 1.5e-3)["ch1_to_ch2_db"]
+    figure = fft.xtalk_figures(traces, 500.0, 2e-3, 2e-3)["ch1_to_ch2_db"]
     time = fft.trace(traces, "time")
-    leak = sine_fit(time, fft.trace(traces, "v(lp2)"), 500.0, 1.5e-3, 2e-3)
-    wanted = sine_fit(time, fft.trace(traces, "v(lp1)"), 500.0, 1.5e-3, 2e-3)
+    leak = sine_fit(time, fft.trace(traces, "v(lp2)"), 500.0, 2e-3, 2e-3)
+    wanted = sine_fit(time, fft.trace(traces, "v(lp1)"), 500.0, 2e-3, 2e-3)
     assert 20 * math.log10(leak / wanted) == pytest.approx(figure, abs=1.0)
 
 

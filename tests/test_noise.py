@@ -110,6 +110,27 @@ def test_node_set_takes_every_node_voltage_at_the_last_point():
         noise.node_set({"time": np.array([0.0])})
 
 
+def test_approach_deck_keeps_the_circuit_and_prints_every_node():
+    deck = (ROOT / "benches" / "ccia" / "noise.sp").read_text().partition("\n")[2]
+    text = noise.approach_deck(deck, ".nodeset v(xdut.sp)=1.65")
+    circuit = deck.split("\n.control")[0]
+    assert text.startswith(circuit) and ".nodeset v(xdut.sp)=1.65\n.control\noptran 1 1 1 20n 0.0001 0\nop\n" in text
+    assert "print all > approach_op.txt" in text and "noise v(" not in text
+
+
+def test_node_set_from_an_operating_point_print():
+    assert noise.node_set({"xdut.yp": 1.6512, "vavdd#branch": -2e-5}) == ".nodeset v(xdut.yp)=1.6512"
+
+
+def test_the_approach_may_use_the_fallback_and_the_final_run_may_not(tmp_path, monkeypatch):
+    class Done:
+        returncode, stdout, stderr = 0, "Note: Transient op started\nNote: Transient op finished successfully\n", ""
+    monkeypatch.setattr(noise.subprocess, "run", lambda *arguments, **options: Done())
+    assert "Transient op" in noise.ngspice("* t\n.end\n", tmp_path, "approach", 1, fallback=True)
+    with pytest.raises(noise.NoiseError, match="transient fallback"):
+        noise.ngspice("* t\n.end\n", tmp_path, "noise", 1)
+
+
 def test_an_operating_point_by_the_transient_fallback_is_refused(tmp_path, monkeypatch):
     class Done:
         returncode, stdout, stderr = 0, "Note: Transient op started\nNote: Transient op finished successfully\n", ""
@@ -126,11 +147,6 @@ def table_value(path, label, column=0):
     raise AssertionError(f"no row {label!r} in {path}")
 
 
-MISS = ("listed miss: with the reset sequence the bench's operating point at tt is reached only by ngspice's "
-        "transient fallback, which the bench refuses (doc/ccia.rst, issue 19)")
-
-
-@pytest.mark.xfail(reason=MISS, strict=False)
 def test_noise_at_tt_against_the_ota_noise_and_the_noise_gain(tmp_path):
     # hand calculation: the OTA's own input noise (OTA bench) times (2 Cin + Cp + C2 leg)/Cin,
     # with the pseudo-resistors' input-referred noise added in power (design table)
@@ -143,7 +159,6 @@ def test_noise_at_tt_against_the_ota_noise_and_the_noise_gain(tmp_path):
     assert found["ch2_nv"] == pytest.approx(expected, rel=0.15)
 
 
-@pytest.mark.xfail(reason=MISS, strict=False)
 def test_bench_run_with_a_switch_gate_at_1v6_is_void(tmp_path):
     folder = bench_run(tmp_path, "Vforce xdut.c1x 0 1.6")
     with pytest.raises(noise.NoiseError, match="C1X sits at 1.600 V"):

@@ -344,11 +344,11 @@ def test_an_output_that_follows_the_divider_repeats_its_last_period():
     time = np.arange(0, 1.3e-3, 5e-9)
     drive = pulses(time, [115.001e-6 + 100e-6 * k for k in range(12)], 50e-6)
     points, levels, tail = partition.reset_replay(time, drive, 3.3, 1.1e-3 + 40e-6, 100e-6, 1.04e-3, "I1SP")
-    assert tail == f" r={1.14e-3 + partition.GRID / 2:.12g}"
-    assert points[-1] == pytest.approx(1.24e-3 + partition.GRID / 2)
-    # every point but the first lies half a grid step off the divider's grid
-    offsets = np.round((points[1:] / partition.GRID) % 1, 6)
-    assert set(offsets) == {0.5}
+    assert tail == f" r={1.14e-3:.12g}"
+    assert points[-1] == pytest.approx(1.24e-3)
+    # every point lies on the divider's grid
+    offsets = np.round((points / partition.GRID) % 1, 6)
+    assert set(offsets) <= {0.0, 1.0}
     held = 3.3 - pulses(time, [0.0], 115e-6)
     points, levels, tail = partition.reset_replay(time, held, 3.3, 1.14e-3, 100e-6, 1.04e-3, "RS")
     assert tail == "" and levels[-1] == 1
@@ -392,3 +392,106 @@ def test_a_conflict_before_the_supply_is_up_is_not_counted():
     partition.gate_conflicts(replays, CHOPPER, PORTS, 1.65, since=10e-6)
     with pytest.raises(partition.PartitionError, match="SN and XP"):
         partition.gate_conflicts(replays, CHOPPER, PORTS, 1.65)
+
+
+# THE MISMATCH SAMPLE'S SHORT FORM
+
+SAMPLE_HEADER = """.lib /pdk/models/cornerMOShv.lib mos_tt_mismatch
+.lib /pdk/models/cornerCAP.lib cap_typ_mismatch
+.option seed=10001
+"""
+CORNER_HEADER = """.lib /pdk/models/cornerMOShv.lib mos_tt
+.lib /pdk/models/cornerCAP.lib cap_typ
+* mos_tt_mismatch in a comment counts for nothing
+.option seed=1
+"""
+
+
+def test_a_sample_is_told_by_its_statistical_models():
+    assert partition.is_sample(SAMPLE_HEADER)
+    assert not partition.is_sample(CORNER_HEADER)
+    assert not partition.is_sample("")
+
+
+def test_short_form_raises_the_one_reltol_and_nothing_else():
+    deck = (ROOT / "benches" / "ccia" / "tone.sp").read_text()
+    short = partition.short_form(deck)
+    assert ".options gmin=1e-18 abstol=1e-12 reltol=1e-2 method=gear" in short
+    assert short.replace("reltol=1e-2", "reltol=5e-3") == deck
+
+
+def test_short_form_refuses_a_deck_without_the_setting_or_with_two():
+    with pytest.raises(partition.PartitionError, match="found 0"):
+        partition.short_form(".options gmin=1e-18\n.tran 1u 7m\n")
+    with pytest.raises(partition.PartitionError, match="found 2"):
+        partition.short_form(".options reltol=5e-3\n.option reltol=5e-3 gmin=1e-18\n")
+
+
+# THE REPLAYS WRITTEN OUT
+
+DIVIDER_REPLAY = """.subckt divider A B DVDD VSS
+Vreplay_A replay_A VSS pwl(
++ 0 1 5e-05 1 6.5e-05 1 6.5005e-05 0 0.000115 0 0.000115005 1
++ 0.00015 1 ) r=5e-05
+Bdrive_A A VSS V = v(DVDD, VSS) * v(replay_A)
+.ends
+"""
+RESET_REPLAY = """.subckt por I1 RS DVDD VSS
+Vreplay_RS replay_RS VSS pwl(
++ 0 1 0.00021 1 0.000210005 0 ) 
+Vreplay_I1 replay_I1 VSS pwl(
++ 0 0 0.00035 0 0.000365 0 0.000365005 1 0.000415 1 0.000415005 0 0.00045 0 ) r=0.00035
+.ends
+"""
+
+
+def moments(text, name):
+    body = text.split(f"Vreplay_{name} ")[1].split(")")[0].split("pwl(")[1]
+    values = body.replace("+", " ").split()
+    return [float(values[k]) for k in range(0, len(values), 2)], [float(values[k]) for k in range(1, len(values), 2)]
+
+
+def test_unrolled_replays_spell_one_moment_alike_in_every_source():
+    divider = partition.unrolled(DIVIDER_REPLAY, 1e-3)
+    reset = partition.unrolled(RESET_REPLAY, 1e-3)
+    assert "r=" not in divider and "r=" not in reset
+    first, levels = moments(divider, "A")
+    second, _levels = moments(reset, "I1")
+    assert first[-1] >= 1e-3 and second[-1] >= 1e-3
+    # a divider edge at 65 us + 400 us and the reset's edge at 365 us + 100 us: one float in both
+    assert 465e-6 in set(first) & set(second)
+    assert 965.005e-6 in set(first) & set(second)
+    # the period repeats with its levels: 0 from 65.005 us to 115 us, and again 100 us on
+    assert levels[first.index(165.005e-6)] == 0 and levels[first.index(215.005e-6)] == 1
+    assert "0.00021 1 0.000210005 0" in reset.replace("\n+ ", " ")
+
+
+def test_unrolled_keeps_every_moment_on_the_grid():
+    for moment in moments(partition.unrolled(DIVIDER_REPLAY, 7e-3), "A")[0]:
+        assert abs(moment / partition.GRID - round(moment / partition.GRID)) < 1e-6
+
+
+def test_unrolled_refuses_a_period_that_does_not_close_or_a_repeat_off_its_points():
+    with pytest.raises(partition.PartitionError, match="does not repeat"):
+        partition.unrolled(DIVIDER_REPLAY.replace("+ 0.00015 1 )", "+ 0.00015 0 )"), 1e-3)
+    with pytest.raises(partition.PartitionError, match="no point at its repeat"):
+        partition.unrolled(DIVIDER_REPLAY.replace("r=5e-05", "r=5.2e-05"), 1e-3)
+
+
+def test_stop_time_is_read_from_the_one_tran_line():
+    assert partition.stop_time(".options reltol=5e-3\n.tran 1u 7m 0 1u uic\n") == pytest.approx(7e-3)
+    with pytest.raises(partition.PartitionError, match="one .tran line"):
+        partition.stop_time(".tran 1u 7m\n.tran 1u 4m\n")
+    with pytest.raises(partition.PartitionError, match="one .tran line"):
+        partition.stop_time(".tran 1u {stop}\n")
+
+
+def test_whole_deck_keeps_uic_and_saves_only_what_the_deck_writes():
+    deck = (ROOT / "benches" / "ccia" / "tone.sp").read_text()
+    text = partition.whole_deck("* header", ".subckt ccia A\n.ends\n", deck)
+    assert ".tran 1u 7m 0 2e-08 uic" in text
+    assert "\n.save v(in1p) v(in1n) " in text and text.index(".save") < text.index(".control")
+    with pytest.raises(partition.PartitionError, match="one write line"):
+        partition.whole_deck("* header", "", deck.replace("write tone.raw", "wrdata tone.txt"))
+    with pytest.raises(partition.PartitionError, match="one .tran line"):
+        partition.whole_deck("* header", "", deck.replace(" uic\n", " 0\n"))

@@ -22,6 +22,7 @@ DRIVES = ("c1s", "c1sb", "c1x", "c1xb", "c2s", "c2sb", "c2x", "c2xb",
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 SETTLE = 150e-6           # s, past the power-on detector's release (61 us at the latest)
 KEPT = 0.1e-6             # s at the settling run's end that it keeps; the whole run held 23 GB once read
+APPROACH = 100e-6         # s of ngspice's transient operating point from the settled nodes
 HANG = 1800               # s, only to stop a hung ngspice
 
 
@@ -103,19 +104,21 @@ def settle_deck(body):
 
 
 def node_set(traces):
-    """.nodeset lines from the last point of every node voltage of the settling run, less the node of
-    its breakpoint source, which the bench deck does not have (ngspice would drop the whole line)."""
+    """.nodeset lines from the last point of every node voltage of a run, less the node of the
+    settling run's breakpoint source, which the bench deck does not have (ngspice would drop the
+    whole line). A trace may be a waveform or one number of an operating point."""
     found = []
     for name, wave in sorted(traces.items()):
         if name in ("time", "steps") or "#" in name or "(" in name:
             continue
-        found.append(f"v({name})={float(wave[-1].real):.6g}")
+        last = wave if isinstance(wave, float) else float(wave[-1].real)
+        found.append(f"v({name})={last:.6g}")
     if not found:
         raise NoiseError("the settling run wrote no node voltage")
     return "\n".join(".nodeset " + " ".join(found[k:k + 8]) for k in range(0, len(found), 8))
 
 
-def ngspice(text, folder, name, seed):
+def ngspice(text, folder, name, seed, fallback=False):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice._spiceinit(seed))
     (folder / f"{name}.sp").write_text(text)
@@ -130,7 +133,7 @@ def ngspice(text, folder, name, seed):
     if done.returncode != 0 or problems:
         raise NoiseError(f"ngspice failed on {folder / name}.sp: "
                          f"{(problems[0] if problems else f'exit code {done.returncode}').strip()}")
-    if "transient op" in log.lower():
+    if "transient op" in log.lower() and not fallback:
         raise NoiseError(f"the operating point of {folder / name}.sp was reached only by ngspice's transient "
                          "fallback, so a node may float or be unsettled")
     return log
@@ -156,17 +159,33 @@ def held_divider(cells):
 
 
 def run_bench(header, cells, folder, seed=1, extra=""):
-    """Settles the block from its discharged state, then runs the bench deck from that node set."""
+    """Settles the block from its discharged state, brings it to DC from there, and runs the bench deck
+    from that node set. Lines in 'extra' join the deck after the settling run, whose divider is held
+    by sources of its own."""
     deck = (HERE / "noise.sp").read_text()
-    title, _newline, body = deck.partition("\n")
-    if extra:
-        body = body.replace("\n.control", f"\n{extra}\n.control", 1)
+    title, _newline, plain = deck.partition("\n")
+    body = plain.replace("\n.control", f"\n{extra}\n.control", 1) if extra else plain
     folder = Path(folder)
-    ngspice("\n".join([title, header, held_divider(cells), settle_deck(body)]), folder / "settle", "settle", seed)
+    ngspice("\n".join([title, header, held_divider(cells), settle_deck(plain)]), folder / "settle", "settle", seed)
     nodes = node_set(spice.read_raw(folder / "settle" / "settle.raw"))
+    ngspice("\n".join([title, header, cells, approach_deck(body, nodes)]), folder / "approach", "approach", seed,
+            fallback=True)
+    nodes = node_set(values(folder / "approach" / "approach_op.txt"))
     ngspice("\n".join([title, header, cells, body.replace("\n.control", f"\n{nodes}\n.control", 1)]),
             folder, "noise", seed)
     return folder
+
+
+def approach_deck(body, nodes):
+    """The bench deck from the settling run's node set, brought to its DC state by ngspice's transient
+    operating point (optran), which prints every node voltage. The settling run ends 150 us after
+    the supplies rise, with the servos' integrators and the pseudo-resistors' nodes still on their
+    way, and a plain operating point from there fell back to the transient at tt and ss_cold. The
+    figures come from a third run: a plain operating point from these nodes, which is refused if
+    it needs the fallback in its turn."""
+    text = body.split("\n.control")[0]
+    return "\n".join([text, nodes, ".control", f"optran 1 1 1 20n {APPROACH:.6g} 0", "op",
+                      "print all > approach_op.txt", ".endc", ".end"]) + "\n"
 
 
 def main(arguments=None):

@@ -31,6 +31,7 @@ GAP_SHARE = 0.9          # of the longest edge-free stretch, for the splice
 CHECKED_PERIODS = 16      # CLK periods of the repeat that must be compared
 FIRST_RUN = 152           # CLK periods after RSTN rises
 LONGEST_RUN = 512
+POR_STEP = 250e-9         # s, largest step of the reset part: each edge of its logic follows a replayed breakpoint
 POR_PERIODS = 13          # divider periods after RSTN rises that the reset part runs: the sequence ends within ten
 QUIET_PERIODS = 2         # at the end of the reset part, in which an output either holds or repeats the divider's period
 HANG = 1800               # s, only to stop a hung ngspice
@@ -627,7 +628,11 @@ def por_deck(header, cells, deck, divider_replay, stop):
         # The reset's own release is an internal edge, not a breakpoint. The trapezoidal rule rings
         # across it and flips the counter's flip-flops, which gear integration does not.
         ".options gmin=1e-18 abstol=1e-15 pivtol=1e-30 pivrel=1e-6 method=gear",
-        f".tran {CLOCK_STEP:.6g} {stop:.6g} 0 {CLOCK_STEP:.6g}",
+        # Every edge of the reset's logic follows a replayed divider edge, whose PWL points are
+        # breakpoints. Against CLOCK_STEP, a maximum step of POR_STEP moved no output edge by more
+        # than 0.42 ns at tt, ss_cold and ff_hot but the power-on detector's PU, an analog edge at
+        # 43 us to 61 us, by 54 ns to 151 ns (doc/ccia.rst, section "Run time").
+        f".tran {CLOCK_STEP:.6g} {stop:.6g} 0 {POR_STEP:.6g}",
         ".control", "run", f"write por.raw v(dvdd) {saved}", "rusage traniter tranpoints trantime",
         ".endc", ".end"]) + "\n"
 
@@ -667,11 +672,9 @@ def reset_replay(time, values, scale, repeat, length, quiet, name="output"):
         return points, levels, ""
     check_repeats(time, {name.lower(): values, "dvdd": np.full_like(time, scale)}, [name.lower()], quiet, length)
     points, levels = pwl(time, values, repeat, length, scale)
-    # Half a grid step off the divider's points: ngspice repeats each source over its own r= and
-    # length, whose floating-point periods differ by some 1e-20 s, so breakpoints that fell on one
-    # moment drifted apart to 6e-20 s and stopped the xtalk run at ss_cold (Timestep too small).
-    points = np.where(points > 0, points + GRID / 2, points)
-    return points, levels, f" r={repeat + GRID / 2:.12g}"
+    # On the divider's grid, like its own points: the analog deck writes every repeat out (unrolled),
+    # so that edges of one moment share one breakpoint.
+    return points, levels, f" r={repeat:.12g}"
 
 
 def record_por(header, cells, deck, divider_replay, folder, seed):
@@ -747,14 +750,57 @@ def cached_por(header, cells, deck, divider_replay, folder, seed, own_sample):
 
 # ANALOG PART
 
+def stop_time(deck):
+    """The stop time of the deck's one .tran line."""
+    lines = [line.split() for line in deck.splitlines() if line.lower().startswith(".tran")]
+    if len(lines) != 1 or len(lines[0]) < 3 or spice_number(lines[0][2]) is None:
+        raise PartitionError("the bench deck needs one .tran line with a number for its stop time")
+    return spice_number(lines[0][2])
+
+
+def unrolled(text, stop):
+    """The replay with every repeating PWL source written out to 'stop', each moment on the grid.
+
+    ngspice repeats a source over its own r= and length, and two sources whose repeats start at
+    different moments get periods that differ by some 1e-20 s in floating point, so breakpoints of
+    one moment drift apart: 6e-20 s stopped the xtalk run at ss_cold (Timestep too small). Written
+    out, a moment has one spelling in every source, so edges of one moment share one breakpoint."""
+    def expand(match):
+        values = match.group(1).replace("+", " ").split()
+        if len(values) % 2 or len(values) < 4:
+            raise PartitionError("a replay's PWL source holds an odd number of values")
+        points = [(float(values[k]), values[k + 1]) for k in range(0, len(values), 2)]
+        repeat = float(match.group(2))
+        first = [index for index, (moment, _level) in enumerate(points) if abs(moment - repeat) < GRID / 2]
+        if not first:
+            raise PartitionError(f"a replay's PWL source has no point at its repeat's start {repeat:.12g}")
+        head, period = points[:first[0]], points[first[0]:]
+        length = period[-1][0] - period[0][0]
+        if length <= 0 or float(period[0][1]) != float(period[-1][1]):
+            raise PartitionError(f"a replay's PWL source does not repeat from {repeat:.12g}: "
+                                 "its period must end at the level it starts from")
+        steps = [(round(moment / GRID), level) for moment, level in head]
+        offset, cycle = round(period[0][0] / GRID), round(length / GRID)
+        shape = [(round(moment / GRID) - offset, level) for moment, level in period]
+        cycles = max(1, math.ceil((stop - period[0][0]) / length - 1e-9))
+        for count in range(cycles):
+            steps += [(offset + count * cycle + step, level) for index, (step, level) in enumerate(shape)
+                      if count == 0 or index > 0]
+        pairs = [f"{step * GRID:.12g} {level}" for step, level in steps]
+        body = "\n".join("+ " + " ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
+        return f"pwl(\n{body} )"
+    return re.sub(r"pwl\(\s*((?:[^)]|\n)*?)\)\s*r=(\S+)", expand, text, flags=re.I)
+
+
 def analog_deck(header, cells, deck, replay_text, por_text=None):
     title, _newline, body = deck.partition("\n")
     clock = source(body, "Vclk")
     name, plus, minus = clock.split()[:3]
     body = body.replace(clock, f"{name} {plus} {minus} 0")
-    netlist = replace_divider(cells, replay_text)
+    stop = stop_time(body)
+    netlist = replace_divider(cells, unrolled(replay_text, stop))
     if por_text is not None:
-        netlist = replace_divider(netlist, por_text, "por")
+        netlist = replace_divider(netlist, unrolled(por_text, stop), "por")
         body = strip_instance_terms(body, por_instance(cells)[0])
     return "\n".join([title, header, netlist, body])
 
@@ -763,11 +809,37 @@ def whole_deck(header, cells, deck):
     """The bench on the whole block with its own divider, at the divider's step: a check of the split."""
     title, _newline, body = deck.partition("\n")
     lines = [line for line in body.splitlines() if line.lower().startswith(".tran")]
-    if len(lines) != 1 or len(lines[0].split()) != 5:
+    words = lines[0].split() if len(lines) == 1 else []
+    if len(words) not in (5, 6) or len(words) == 6 and words[5].lower() != "uic":
         raise PartitionError("the bench deck needs one .tran line with step, stop, start and maximum step")
-    words = lines[0].split()
-    body = body.replace(lines[0], " ".join(words[:4] + [f"{CLOCK_STEP:.6g}"]))
+    body = body.replace(lines[0], " ".join(words[:4] + [f"{CLOCK_STEP:.6g}"] + words[5:]))
+    # Only what the deck writes is kept: with every node a whole tone run grew past 11 GB.
+    written = [line.split()[2:] for line in body.splitlines() if line.lower().startswith("write ")]
+    if len(written) != 1 or not written[0]:
+        raise PartitionError("the bench deck needs one write line that names the vectors it keeps")
+    body = body.replace("\n.control", f"\n.save {' '.join(written[0])}\n.control", 1)
     return "\n".join([title, header, cells, body])
+
+
+# A mismatch sample of the tone bench runs a short form, judged on (G1 - G2)/G1 alone: the bench with
+# reltol at 1e-2 in place of 5e-3, which takes 15 % of the time points off. At tt the two forms gave
+# (G1 - G2)/G1 of -0.03189 % and -0.02771 %, the gains within 0.0014 dB, and THD 0.86 dB apart, so
+# only the sample's mismatch figure is printed (doc/ccia.rst, section "Run time").
+FULL_RELTOL = "reltol=5e-3"
+SHORT_RELTOL = "reltol=1e-2"
+
+
+def is_sample(header):
+    """Whether signoff's header turns on the statistical models, as it does for a mismatch sample only."""
+    return any(re.match(r"\.lib\s+\S+\s+\w+_mismatch\b", line.strip(), flags=re.I) for line in header.splitlines())
+
+
+def short_form(text):
+    """The analog deck of a mismatch sample: the bench's one reltol setting raised."""
+    found = re.findall(rf"(?im)^\.options?\b.*\b{FULL_RELTOL}\b", text)
+    if len(found) != 1:
+        raise PartitionError(f"the short form needs exactly one .options line with {FULL_RELTOL}, found {len(found)}")
+    return re.sub(rf"(?im)^(\.options?\b.*)\b{FULL_RELTOL}\b", rf"\g<1>{SHORT_RELTOL}", text)
 
 
 BENCHES = {
@@ -784,6 +856,8 @@ def main(arguments=None):
     parser.add_argument("--settle", type=float, required=True, help="s before the window")
     parser.add_argument("--own-divider", action="store_true",
                         help="simulate this sample's own divider instead of sharing its corner's record")
+    parser.add_argument("--full-sample", action="store_true",
+                        help="run a mismatch sample of the tone bench in the full form, with every figure")
     parser.add_argument("--whole", action="store_true",
                         help="run the whole block with its divider in one simulation instead, to check the split")
     options = parser.parse_args(arguments)
@@ -802,12 +876,17 @@ def main(arguments=None):
             replay_text = cached_record(header, cells, deck, folder / "divider", seed, options.own_divider)
             por_text = cached_por(header, cells, deck, replay_text, folder / "por", seed, options.own_divider)
             text = analog_deck(header, cells, deck, replay_text, por_text)
+        sample = options.bench == "tone" and is_sample(header) and not options.full_sample
+        if sample:
+            text = short_form(text)
         analog_seconds = ngspice(text, analog, options.bench, seed, WHOLE_HANG if options.whole else HANG)
         traces = fft.read_raw(analog / raw_name)
         opening = servo_state.guard(traces, float(os.environ.get("SIGNOFF_VDD") or 3.3))
         print(f"partition.py: servos off the rails and bias settled when the window opens at {opening * 1e6:.1f} us",
               file=sys.stderr)
         figures = measure(traces, options.tone, options.window, options.settle)
+        if sample:
+            figures = {"gain_diff_pct": figures["gain_diff_pct"]}
     except (PartitionError, servo_state.ServoStateError, fft.FftError, spice.SpiceError, OSError) as error:
         print(f"partition.py: {error}", file=sys.stderr)
         return 1
