@@ -88,13 +88,13 @@ signoff gives each fault's run of its row the cores divided by the number of fau
 
 The cuts of issue 19 so far, each measured side by side on one deck in one session (2026-12-24, on a machine loaded with other runs, so times are compared only within a line):
 
-* The replays written out on one grid. In commit 905fbbb the reset's periodic drives sat half a grid step (2.5 ns) off the divider's, so each chopper transition carried twice the breakpoints, each followed by a climb of the step. Written out to the deck's stop time, every moment has one spelling in every source, and edges of one moment share one breakpoint (partition.py's ``unrolled``). The tone run at tt went from 33,450 to 27,685 time points and 101,635 to 85,611 iterations; the xtalk runs from 100,039–101,555 to 96,270–97,570 points. The figures moved: (G1 − G2)/G1 at tt from −0.0174 % to −0.0277 %, the gains by 0.0006 dB at most, THD from −71.94 dB to −72.35 dB, the AVDD current by 0.00002 µA; crosstalk from −99.28 dB to −97.76 dB at tt, from −89.15 dB to −90.41 dB at ss_cold and from −81.12 dB to −80.55 dB at ff_hot. The mismatch and crosstalk moves are larger than issue 19 allows for a cut (0.005 % and 1 dB), and they are taken because the old replay was the one in error: it put the 16 input-chopper drives 2.5 ns later than the reset part had recorded them, and the new one puts them where they were recorded. Both figures are that sensitive to edge timing: moving the xtalk window's start from 2 ms to 1.75 ms moves the tt figure by 8 dB, and (G1 − G2)/G1 moves by 0.04 % with the tone window's start (below).
-* The reset part at a 250 ns maximum step instead of 20 ns. Every edge of the reset's logic follows a replayed divider edge, which is a breakpoint. Against the 20 ns record, no output edge moved by more than 0.42 ns at tt, ss_cold and ff_hot, less than a tenth of the 5 ns grid, but the power-on detector's PU, an analog edge at 43 µs to 61 µs that gates the servo bias's start-up, moved by 54 ns to 151 ns. The reset part at tt went from 70,609 to 10,595 time points and from 243 s to 52 s. The tone run at tt on the new record read the same gains to 0.0001 dB, (G1 − G2)/G1 −0.0290 % against −0.0277 %, THD −71.64 dB against −72.35 dB and the same current.
+* The replays written out on one grid. In commit 905fbbb the reset's periodic drives sat half a grid step (2.5 ns) off the divider's, so each chopper transition carried twice the breakpoints, each followed by a climb of the step. Written out to the deck's stop time, every moment has one spelling in every source, and edges of one moment share one breakpoint (partition.py's ``unrolled``). The tone run at tt went from 33,450 to 27,685 time points and 101,635 to 85,611 iterations; the xtalk runs from 100,039–101,555 to 96,270–97,570 points. The figures moved: (G1 − G2)/G1 at tt from −0.0174 % to −0.0277 %, the gains by 0.0006 dB at most, THD from −71.94 dB to −72.35 dB, the AVDD current by 0.00002 µA; crosstalk from −99.28 dB to −97.76 dB at tt, from −89.15 dB to −90.41 dB at ss_cold and from −81.12 dB to −80.55 dB at ff_hot; and at ff_hot the offset cases with 50 mV on both channels from 39.6908 dB to 39.6724 dB (both_plus, channel 1), 39.6974 dB to 39.6400 dB (both_plus, channel 2) and 39.6869 dB to 39.5628 dB (both_minus, channel 1), the other ten gains at ff_hot within 0.003 dB. Those two cases are the ones whose Y swings 0.54 V in the window and 0.40 V after it, far past the OTA's 0.2 V of headroom per side (see "The offset bench"), so their gain depends on where each edge falls; the local run of commit 905fbbb, with the old replay, had read 39.639 dB for channel 2 of both_plus at ff_hot. The mismatch, crosstalk and offset moves are larger than issue 19 allows for a cut (0.005 %, 1 dB and 0.01 dB), and they are taken because the old replay was the one in error: it put the 16 input-chopper drives 2.5 ns later than the reset part had recorded them, and the new one puts them where they were recorded. Both figures are that sensitive to edge timing: moving the xtalk window's start from 2 ms to 1.75 ms moves the tt figure by 8 dB, and (G1 − G2)/G1 moves by 0.04 % with the tone window's start (below).
 * The mismatch samples' short form: partition.py runs a sample of the tone bench (told by the statistical models in signoff's header) with reltol = 10⁻² instead of 5·10⁻³ and prints only gain_diff_pct, on which the mismatch row judges it. On the tt deck with the replays written out, the short form took 23,550 time points against 27,685 and gave (G1 − G2)/G1 of −0.0319 % against −0.0277 %, within the 0.005 % that the plan allows. Its gains moved by 0.0014 dB and its THD by 0.86 dB, so neither is printed. ``--full-sample`` runs a sample in the full form. Before the replays were written out, the same comparison gave −0.0187 % against −0.0174 % and THD 1.05 dB apart.
 * The noise bench: its operating point now takes three runs (see "The noise bench") and the three corners 522 s of CPU in all, against 728 s for the void runs of commit 905fbbb.
 
 Tried and not taken:
 
+* The reset part at a 250 ns maximum step instead of 20 ns, since every edge of the reset's logic follows a replayed divider edge, which is a breakpoint. The reset part at tt went from 70,609 to 10,595 time points and from 243 s to 52 s, and every replayed edge stayed on its grid point at tt and ff_hot but those of the power-on detector's PU, an analog edge that gates the servo bias's start-up, which moved by 65 ns to 165 ns (at ss_cold the recorded edges were compared, not the replay: all within 0.28 ns but PU's, 54 ns). The tone run at tt read the same gains to 0.0001 dB, (G1 − G2)/G1 −0.0290 % against −0.0277 % and THD −71.64 dB against −72.35 dB, but in the clean-clone .ci/run of b3d77ae crosstalk at ff_hot read −78.84 dB against −80.55 dB with the 20 ns record, past the −80 dB stretch row, and the offset case both_minus at ff_hot gave channel 1 39.555 dB against 39.687 dB in the run of 905fbbb's code. Both are more than issue 19 allows, so the reset part keeps its 20 ns step.
 * reltol = 10⁻² in the offset bench: six cases at tt moved their gains by up to 0.0115 dB (both_minus, channel 2), more than the 0.01 dB that issue 19 allows.
 * A shorter settling before the xtalk window: the figure moved by 8.4 dB at tt, 3.9 dB at ss_cold and 2.1 dB at ff_hot with the window starting at 1.75 ms instead of 2 ms, in the same run.
 * A shorter window for the samples, fitting a sine, a cosine and an offset at 200 Hz: over half the tone's period, (G1 − G2)/G1 read −0.103 % against the FFT's −0.017 %, because the output still drifts.

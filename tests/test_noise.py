@@ -85,11 +85,20 @@ def test_main_prints_figures_and_fails_on_a_void_run(tmp_path, capsys):
 
 # RUNS OF THE BENCH
 
-def bench_run(tmp_path, extra=""):
-    """The noise bench at tt on the committed schematic, as signoff runs its command."""
-    header = spice.header("tt") + "\n.param vdd=3.3 vdvdd=3.3\n"
+TT_HEADER = spice.header("tt") + "\n.param vdd=3.3 vdvdd=3.3\n"
+
+
+@pytest.fixture(scope="module")
+def tt_nodes(tmp_path_factory):
+    """The settling and approach runs of the noise bench at tt on the committed schematic, made once."""
     cells = (ROOT / "blocks" / "ccia" / "ccia.spice").read_text()
-    return noise.run_bench(header, cells, tmp_path / "run", extra=extra)
+    return noise.dc_nodes(TT_HEADER, cells, tmp_path_factory.mktemp("noise_tt"))
+
+
+def bench_run(tmp_path, nodes, extra=""):
+    """The noise bench's final run at tt, as signoff runs its command."""
+    cells = (ROOT / "blocks" / "ccia" / "ccia.spice").read_text()
+    return noise.run_bench(TT_HEADER, cells, tmp_path / "run", extra=extra, nodes=nodes)
 
 
 def test_settling_deck_ramps_the_supplies_and_drops_the_analyses():
@@ -147,19 +156,19 @@ def table_value(path, label, column=0):
     raise AssertionError(f"no row {label!r} in {path}")
 
 
-def test_noise_at_tt_against_the_ota_noise_and_the_noise_gain(tmp_path):
+def test_noise_at_tt_against_the_ota_noise_and_the_noise_gain(tmp_path, tt_nodes):
     # hand calculation: the OTA's own input noise (OTA bench) times (2 Cin + Cp + C2 leg)/Cin,
     # with the pseudo-resistors' input-referred noise added in power (design table)
     ota = table_value(ROOT / "doc" / "ota_table.md", "OTA input noise at 10 kHz")
     gain = table_value(ROOT / "blocks" / "ccia" / "design_table.md", "noise gain")
     pseudo = table_value(ROOT / "blocks" / "ccia" / "design_table.md", "pseudo-resistor noise, input-referred")
     expected = math.hypot(ota * gain, pseudo)
-    found = noise.figures(bench_run(tmp_path), 3.3)
+    found = noise.figures(bench_run(tmp_path, tt_nodes), 3.3)
     assert found["ch1_nv"] == pytest.approx(expected, rel=0.15)
     assert found["ch2_nv"] == pytest.approx(expected, rel=0.15)
 
 
-def test_bench_run_with_a_switch_gate_at_1v6_is_void(tmp_path):
-    folder = bench_run(tmp_path, "Vforce xdut.c1x 0 1.6")
+def test_bench_run_with_a_switch_gate_at_1v6_is_void(tmp_path, tt_nodes):
+    folder = bench_run(tmp_path, tt_nodes, "Vforce xdut.c1x 0 1.6")
     with pytest.raises(noise.NoiseError, match="C1X sits at 1.600 V"):
         noise.figures(folder, 3.3)

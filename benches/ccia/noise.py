@@ -158,20 +158,28 @@ def held_divider(cells):
     return partition.replace_divider(cells, "\n".join(lines + [".ends"]) + "\n")
 
 
-def run_bench(header, cells, folder, seed=1, extra=""):
-    """Settles the block from its discharged state, brings it to DC from there, and runs the bench deck
-    from that node set. Lines in 'extra' join the deck after the settling run, whose divider is held
-    by sources of its own."""
+def dc_nodes(header, cells, folder, seed=1):
+    """Settles the block from its discharged state and brings it to DC from there: the node set of
+    the bench's final run."""
     deck = (HERE / "noise.sp").read_text()
-    title, _newline, plain = deck.partition("\n")
-    body = plain.replace("\n.control", f"\n{extra}\n.control", 1) if extra else plain
+    title, _newline, body = deck.partition("\n")
     folder = Path(folder)
-    ngspice("\n".join([title, header, held_divider(cells), settle_deck(plain)]), folder / "settle", "settle", seed)
+    ngspice("\n".join([title, header, held_divider(cells), settle_deck(body)]), folder / "settle", "settle", seed)
     nodes = node_set(spice.read_raw(folder / "settle" / "settle.raw"))
     ngspice("\n".join([title, header, cells, approach_deck(body, nodes)]), folder / "approach", "approach", seed,
             fallback=True)
-    nodes = node_set(values(folder / "approach" / "approach_op.txt"))
-    ngspice("\n".join([title, header, cells, body.replace("\n.control", f"\n{nodes}\n.control", 1)]),
+    return node_set(values(folder / "approach" / "approach_op.txt"))
+
+
+def run_bench(header, cells, folder, seed=1, extra="", nodes=None):
+    """Runs the bench deck from the node set of dc_nodes, made here unless given. Lines in 'extra'
+    join the final deck only."""
+    deck = (HERE / "noise.sp").read_text()
+    title, _newline, body = deck.partition("\n")
+    folder = Path(folder)
+    if nodes is None:
+        nodes = dc_nodes(header, cells, folder, seed)
+    ngspice("\n".join([title, header, cells, body.replace("\n.control", f"\n{extra}\n{nodes}\n.control", 1)]),
             folder, "noise", seed)
     return folder
 

@@ -31,7 +31,6 @@ GAP_SHARE = 0.9          # of the longest edge-free stretch, for the splice
 CHECKED_PERIODS = 16      # CLK periods of the repeat that must be compared
 FIRST_RUN = 152           # CLK periods after RSTN rises
 LONGEST_RUN = 512
-POR_STEP = 250e-9         # s, largest step of the reset part: each edge of its logic follows a replayed breakpoint
 POR_PERIODS = 13          # divider periods after RSTN rises that the reset part runs: the sequence ends within ten
 QUIET_PERIODS = 2         # at the end of the reset part, in which an output either holds or repeats the divider's period
 HANG = 1800               # s, only to stop a hung ngspice
@@ -628,11 +627,11 @@ def por_deck(header, cells, deck, divider_replay, stop):
         # The reset's own release is an internal edge, not a breakpoint. The trapezoidal rule rings
         # across it and flips the counter's flip-flops, which gear integration does not.
         ".options gmin=1e-18 abstol=1e-15 pivtol=1e-30 pivrel=1e-6 method=gear",
-        # Every edge of the reset's logic follows a replayed divider edge, whose PWL points are
-        # breakpoints. Against CLOCK_STEP, a maximum step of POR_STEP moved no output edge by more
-        # than 0.42 ns at tt, ss_cold and ff_hot but the power-on detector's PU, an analog edge at
-        # 43 us to 61 us, by 54 ns to 151 ns (doc/ccia.rst, section "Run time").
-        f".tran {CLOCK_STEP:.6g} {stop:.6g} 0 {POR_STEP:.6g}",
+        # A 250 ns maximum step took three quarters off this part's time and left every replayed
+        # edge on its grid point but those of the power-on detector's PU, an analog edge, which moved
+        # by 65 ns to 165 ns at tt and ff_hot. Crosstalk at ff_hot then moved by 1.7 dB (doc/ccia.rst,
+        # section "Run time"), so the step stays at CLOCK_STEP.
+        f".tran {CLOCK_STEP:.6g} {stop:.6g} 0 {CLOCK_STEP:.6g}",
         ".control", "run", f"write por.raw v(dvdd) {saved}", "rusage traniter tranpoints trantime",
         ".endc", ".end"]) + "\n"
 
