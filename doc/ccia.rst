@@ -77,7 +77,8 @@ What the split leaves out:
 * The divider's drivers are ideal sources in the analog part, so charge kicked back from the switches onto the drive lines does not load them. The divider part carries the switches' gate load, with the switch channels at 1.65 V instead of the signal.
 * Nets of the divider do not couple to nets of the analog path in the schematic. The extracted netlist will couple them, and the replay must then drive every divider net that has a coupling capacitor to the analog path. The cut also needs the extracted netlist to keep the divider as its own subcircuit, which a flat extraction does not.
 * The divider's own DVDD current is in no row, and the analog part's DVDD current is that of the switch gates only.
-* One run of the whole block with its own divider has been compared with the split: the xtalk bench at tt (below). ``partition.py --whole`` makes such a run, at a 20 ns step, outside CI.
+* Two runs of the whole block with its own divider have been compared with the split: the xtalk bench at tt of the block before the servos (below), and the tone bench at tt of commit 856fa9e. ``partition.py --whole`` makes such a run, at a 20 ns step, outside CI, and keeps only the vectors that the deck writes (``.save``).
+* The whole tone run at tt (``SIGNOFF_HEADER=… SIGNOFF_NETLIST=… python3 benches/ccia/partition.py tone --tone 200 --window 5e-3 --settle 2e-3 --whole``, with the header and netlist that signoff wrote for the tt tone run; 10,510 s on one thread, 135 MB, this session) gave 39.7474 dB and 39.7420 dB against the split's 39.7430 dB and 39.7454 dB, within the 0.05 dB that issue 19 asks, the same AVDD current (20.352 µA) and THD −69.39 dB against −72.35 dB. (G1 − G2)/G1 read +0.0632 % against the split's −0.0277 %, 0.091 % apart against the 0.02 % that issue 19 asks: a listed miss. The two differ in the divider (simulated against replayed), in the step (20 ns against 1 µs between edges) and in the reset part's replay, and the figure carries a settling error of some 0.03 % of its own (see "Run time"); which of them makes the 0.09 % has not been run apart.
 
 Run time
 --------
@@ -88,9 +89,15 @@ signoff gives each fault's run of its row the cores divided by the number of fau
 
 The cuts of issue 19 so far, each measured side by side on one deck in one session (2026-12-24, on a machine loaded with other runs, so times are compared only within a line):
 
-* The replays written out on one grid. In commit 905fbbb the reset's periodic drives sat half a grid step (2.5 ns) off the divider's, so each chopper transition carried twice the breakpoints, each followed by a climb of the step. Written out to the deck's stop time, every moment has one spelling in every source, and edges of one moment share one breakpoint (partition.py's ``unrolled``). The tone run at tt went from 33,450 to 27,685 time points and 101,635 to 85,611 iterations; the xtalk runs from 100,039–101,555 to 96,270–97,570 points. The figures moved: (G1 − G2)/G1 at tt from −0.0174 % to −0.0277 %, the gains by 0.0006 dB at most, THD from −71.94 dB to −72.35 dB, the AVDD current by 0.00002 µA; crosstalk from −99.28 dB to −97.76 dB at tt, from −89.15 dB to −90.41 dB at ss_cold and from −81.12 dB to −80.55 dB at ff_hot; and at ff_hot the offset cases with 50 mV on both channels from 39.6908 dB to 39.6724 dB (both_plus, channel 1), 39.6974 dB to 39.6400 dB (both_plus, channel 2) and 39.6869 dB to 39.5628 dB (both_minus, channel 1), the other ten gains at ff_hot within 0.003 dB. Those two cases are the ones whose Y swings 0.54 V in the window and 0.40 V after it, far past the OTA's 0.2 V of headroom per side (see "The offset bench"), so their gain depends on where each edge falls; the local run of commit 905fbbb, with the old replay, had read 39.639 dB for channel 2 of both_plus at ff_hot. The mismatch, crosstalk and offset moves are larger than issue 19 allows for a cut (0.005 %, 1 dB and 0.01 dB), and they are taken because the old replay was the one in error: it put the 16 input-chopper drives 2.5 ns later than the reset part had recorded them, and the new one puts them where they were recorded. Both figures are that sensitive to edge timing: moving the xtalk window's start from 2 ms to 1.75 ms moves the tt figure by 8 dB, and (G1 − G2)/G1 moves by 0.04 % with the tone window's start (below).
+* The replays written out on one grid. In commit 905fbbb the reset's periodic drives sat half a grid step (2.5 ns) off the divider's, so each chopper transition carried twice the breakpoints, each followed by a climb of the step. Written out to the deck's stop time, every moment has one spelling in every source, and edges of one moment share one breakpoint (partition.py's ``unrolled``). The tone run at tt went from 33,450 to 27,685 time points and 101,635 to 85,611 iterations; the xtalk runs from 100,039–101,555 to 96,270–97,570 points. The figures moved: (G1 − G2)/G1 at tt from −0.0174 % to −0.0277 %, the gains by 0.0006 dB at most, THD from −71.94 dB to −72.35 dB, the AVDD current by 0.00002 µA; crosstalk from −99.28 dB to −97.76 dB at tt, from −89.15 dB to −90.41 dB at ss_cold and from −81.12 dB to −80.55 dB at ff_hot; and at ff_hot the offset cases with 50 mV on both channels from 39.6908 dB to 39.6724 dB (both_plus, channel 1), 39.6974 dB to 39.6400 dB (both_plus, channel 2) and 39.6869 dB to 39.5628 dB (both_minus, channel 1), the other ten gains at ff_hot within 0.003 dB. Those two cases are the ones whose Y swings 0.54 V in the window and 0.40 V after it, far past the OTA's 0.2 V of headroom per side (see "The offset bench"), so their gain depends on where each edge falls; the local run of commit 905fbbb, with the old replay, had read 39.639 dB for channel 2 of both_plus at ff_hot. The mismatch, crosstalk and offset moves are larger than issue 19 allows for a cut (0.005 %, 1 dB and 0.01 dB), and they are taken because the old replay was the one in error: it put the 16 input-chopper drives 2.5 ns later than the reset part had recorded them, and the new one puts them where they were recorded. These figures are that sensitive to edge timing: moving the xtalk window's start from 2 ms to 1.75 ms moves the tt figure by 8 dB, and (G1 − G2)/G1 moves by 0.04 % with the tone window's start (below).
 * The mismatch samples' short form: partition.py runs a sample of the tone bench (told by the statistical models in signoff's header) with reltol = 10⁻² instead of 5·10⁻³ and prints only gain_diff_pct, on which the mismatch row judges it. On the tt deck with the replays written out, the short form took 23,550 time points against 27,685 and gave (G1 − G2)/G1 of −0.0319 % against −0.0277 %, within the 0.005 % that the plan allows. Its gains moved by 0.0014 dB and its THD by 0.86 dB, so neither is printed. ``--full-sample`` runs a sample in the full form. Before the replays were written out, the same comparison gave −0.0187 % against −0.0174 % and THD 1.05 dB apart.
 * The noise bench: its operating point now takes three runs (see "The noise bench") and the three corners 522 s of CPU in all, against 728 s for the void runs of commit 905fbbb.
+
+Measured runs of the whole ``.ci/run`` on a clean clone with an empty HOME:
+
+* Commit b3d77ae, held to two cores (``taskset -c 0,1``): 5329 s (88.8 minutes), of which the CCIA's rows took 3532 s, its faults 1293 s and pytest 468 s. Its reset part ran at the 250 ns step that was then taken back (below).
+* Commit 856fa9e, held to seven cores (``taskset -c 0-6``): 4037 s (67.3 minutes, 169 minutes of CPU), of which the CCIA's rows took 1608 s, its faults 2123 s and pytest 272 s. doc/ccia_runtimes.md is from this run. With seven cores each fault still gets one (7 // 4), so the f2_is_3f1 chain ran alone for most of the faults' 35 minutes.
+* From these, 856fa9e on two cores would take about 100 minutes: the reset records at 20 ns add about 250 s of CPU each against 50 s, three among the rows and three in the f2_is_3f1 chain. That is past the hour and close to CI's 120 minutes; the hour is still issue 19's.
 
 Tried and not taken:
 
@@ -117,7 +124,7 @@ The leak from channel 1 to channel 2 sits some 100 dB below channel 1's output, 
 benches/ccia/xtalk.sp therefore has a 50 ns maximum step, which takes an xtalk run from about 31 s to 87 s. With it the records of the .ci/run of e2f3d8b give −96.5 dB at tt, −94.8 dB at ss_cold and −103.0 dB at ff_hot. The remaining gap to the whole block (−96.5 dB against −107.1 dB at tt) is the split's and the step's; both meet the crosstalk row and its stretch row. Channel 1's 500 Hz output in the whole run is 0.06 dB below the split's with the 1 µs step (0.1930 V against 0.1943 V). The tone bench keeps its 1 µs step, because its rows are 0.25 dB wide or more and a 50 ns step would triple the 40 mismatch samples' time; no whole tone run has been made (about 80 minutes on one thread).
 
 
-With the servos at work and the reset sequence, ``signoff sim signoff/ccia.toml xtalk --schematic`` gives −99.3 dB at tt, −89.2 dB at ss_cold and −81.1 dB at ff_hot. The xtalk deck now uses gear integration, because with the trapezoidal rule the run stopped at 3.79 ms at ss_cold. The same stop came back with gear while each replay repeated over its own r= and length: their floating-point periods differed by some 10⁻²⁰ s, and breakpoints that fell on one moment drifted 6·10⁻²⁰ s apart. Commit 905fbbb moved the reset's replayed drives half a grid step off the divider's for that; the replays are now written out on one grid instead (see "Run time"), which puts the reset's drives back where the reset part recorded them. The rise at ff_hot from −104.4 dB before the servos, and how to close it, is issue 18.
+With the servos at work and the reset sequence, the clean-clone .ci/run of commit 856fa9e gives −97.76 dB at tt, −90.41 dB at ss_cold and −80.55 dB at ff_hot (−99.3 dB, −89.2 dB and −81.1 dB before the replays were written out on one grid, see "Run time"). The xtalk deck now uses gear integration, because with the trapezoidal rule the run stopped at 3.79 ms at ss_cold. The same stop came back with gear while each replay repeated over its own r= and length: their floating-point periods differed by some 10⁻²⁰ s, and breakpoints that fell on one moment drifted 6·10⁻²⁰ s apart. Commit 905fbbb moved the reset's replayed drives half a grid step off the divider's for that; the replays are now written out on one grid instead (see "Run time"), which puts the reset's drives back where the reset part recorded them. The rise at ff_hot from −104.4 dB before the servos, and how to close it, is issue 18.
 
 The noise bench
 ---------------
@@ -299,7 +306,7 @@ The offset bench
 
 benches/ccia/offset.sp, run by offset.py, is the tone bench with 50 mV on channel 1, on channel 2 and on both, at both signs, present from the start so that the servos capture it in their window, as at power-up. For every case it prints both gains, Y's largest excursion per side in the window and after it, and the input offset that the window leaves, the mean differential output over the last f1 period of the window over the window's gain of 10 (the other channel's cross term sums to zero over every f1 period). It fails when a case did not run.
 
-The figures are from the local ``make signoff`` run of this issue's tree:
+The figures are from the clean-clone .ci/run of commit 856fa9e (``signoff run signoff/ccia.toml``, the logs of the offset bench):
 
 .. list-table::
    :header-rows: 1
@@ -311,118 +318,118 @@ The figures are from the local ``make signoff`` run of this issue's tree:
      - Y after it, V
      - offset left, channel 1 / 2, µV
    * - +50 mV on channel 1, tt
-     - 39.74
-     - 39.75
+     - 39.739
+     - 39.750
      - 0.310
-     - 0.251
+     - 0.250
      - 150 / 0
    * - +50 mV on channel 1, ss_cold
-     - 39.76
-     - 39.78
+     - 39.762
+     - 39.775
      - 0.307
      - 0.264
      - 171 / 0
    * - +50 mV on channel 1, ff_hot
-     - 39.69
-     - 39.70
+     - 39.691
+     - 39.696
      - 0.318
      - 0.278
-     - 310 / -0
+     - 310 / 0
    * - −50 mV on channel 1, tt
-     - 39.74
-     - 39.74
+     - 39.748
+     - 39.742
      - 0.316
-     - 0.246
-     - -148 / -0
+     - 0.243
+     - 148 / 0
    * - −50 mV on channel 1, ss_cold
-     - 39.78
-     - 39.77
+     - 39.780
+     - 39.767
      - 0.308
      - 0.273
-     - -169 / -0
+     - 169 / 0
    * - −50 mV on channel 1, ff_hot
-     - 39.69
-     - 39.69
+     - 39.687
+     - 39.687
      - 0.313
-     - 0.267
-     - -310 / -0
+     - 0.268
+     - 309 / 1
    * - +50 mV on channel 2, tt
-     - 39.74
-     - 39.75
-     - 0.333
+     - 39.743
+     - 39.753
+     - 0.337
      - 0.283
-     - -1 / 250
+     - 1 / 250
    * - +50 mV on channel 2, ss_cold
-     - 39.77
-     - 39.81
+     - 39.772
+     - 39.809
      - 0.332
      - 0.287
      - 0 / 318
    * - +50 mV on channel 2, ff_hot
-     - 39.69
-     - 39.69
+     - 39.690
+     - 39.689
      - 0.342
      - 0.291
-     - -2 / 381
+     - 1 / 382
    * - −50 mV on channel 2, tt
-     - 39.74
-     - 39.74
+     - 39.743
+     - 39.736
      - 0.338
      - 0.279
-     - 0 / -250
+     - 0 / 250
    * - −50 mV on channel 2, ss_cold
-     - 39.77
-     - 39.75
+     - 39.772
+     - 39.745
      - 0.334
      - 0.282
-     - -0 / -320
+     - 0 / 320
    * - −50 mV on channel 2, ff_hot
-     - 39.69
-     - 39.69
+     - 39.689
+     - 39.691
      - 0.343
-     - 0.285
-     - 1 / -382
+     - 0.286
+     - 0 / 382
    * - +50 mV on both, tt
-     - 39.74
-     - 39.76
-     - 0.606
-     - 0.398
-     - 151 / 250
+     - 39.739
+     - 39.763
+     - 0.604
+     - 0.397
+     - 151 / 249
    * - +50 mV on both, ss_cold
-     - 39.76
-     - 39.81
+     - 39.764
+     - 39.810
      - 0.685
      - 0.408
      - 173 / 320
    * - +50 mV on both, ff_hot
-     - 39.67
-     - 39.64
+     - 39.672
+     - 39.640
      - 0.543
-     - 0.402
-     - 302 / 383
+     - 0.401
+     - 301 / 383
    * - −50 mV on both, tt
-     - 39.75
-     - 39.74
-     - 0.600
+     - 39.747
+     - 39.736
+     - 0.601
      - 0.392
-     - -150 / -250
+     - 150 / 250
    * - −50 mV on both, ss_cold
-     - 39.78
-     - 39.74
+     - 39.782
+     - 39.740
      - 0.683
-     - 0.393
-     - -174 / -321
+     - 0.392
+     - 174 / 321
    * - −50 mV on both, ff_hot
-     - 39.68
-     - 39.69
+     - 39.563
+     - 39.707
      - 0.542
-     - 0.347
-     - -309 / -381
+     - 0.396
+     - 309 / 381
 
-Every gain of every case lies within its row at every corner, the least 39.64 dB (channel 2, +50 mV on both, ff_hot). Two targets of the plan are missed and stay listed:
+Every gain of every case lies within its row at every corner, the least 39.563 dB (channel 1, −50 mV on both, ff_hot) and 39.640 dB (channel 2, +50 mV on both, ff_hot). Those two cases moved by 0.12 dB and 0.06 dB when the replays were written out on one grid (see "Run time"): with 50 mV on both channels Y swings past the OTA's headroom, and their gains depend on where each edge falls. Two targets of the plan are missed and stay listed:
 
-* The window leaves 148 µV to 174 µV on channel 1 and 250 µV to 383 µV on channel 2 against 0.1 mV. The servo has settled by then (its output holds from about 600 µs on), so the figure is not the window's length but the integrator amplifier's DC gain: the output it must hold, Cin/Chp times the offset (2 V for 50 mV), needs its input to stand V_servo/A_int off zero, and OUT carries that. An A_int of about 62 dB at tt and 56 dB at ff_hot gives 2 V/(A_int·10) at the input, the figures above. After M leaves S the same input error stands at a gain of 100: the low-passed output of the offset cases sits 3.5 mV to 6.6 mV off zero at tt and 22 mV to 24 mV at ff_hot over the FFT window, against 0.7 mV in the tone bench, and only the slow loop (about 4 s at ff_hot) moves it. An integrator amplifier some 20 dB higher in gain at every corner (cascoded or stacked output devices within the 0.65 V to 2.65 V that its outputs must reach) is the fix, and it belongs with the recovery runs of issue 18, whose 10 mV at 1 s it decides.
-* Y moves 0.29 V to 0.34 V per side in the window with 50 mV on one channel and 0.49 V to 0.68 V with 50 mV on both, against 0.3 V. At a gain of 10 the offset alone is 0.25 V per side, and the two channels' offsets add in the phases in which their choppers agree, so 50 mV on both cannot stay within 0.3 V at a gain of 10. The rest is the spike at each chopper edge: the servo's chopper runs on the divider's drives and the input chopper one gate later on the reset's, so for a few nanoseconds S carries the servo's charge alone. With the servo's chopper on the reset's drives too, a 2 ms run of the case ch1_plus at tt (outside CI) took the spikes late in the window from 0.087 V to 0.054 V but left the window's peak at 0.31 V, so the design keeps the divider's drives there. The gains are met in every case.
+* The window leaves 148 µV to 310 µV on channel 1 and 249 µV to 383 µV on channel 2 against 0.1 mV. The servo has settled by then (its output holds from about 600 µs on), so the figure is not the window's length but the integrator amplifier's DC gain: the output it must hold, Cin/Chp times the offset (2 V for 50 mV), needs its input to stand V_servo/A_int off zero, and OUT carries that. An A_int of about 62 dB at tt and 56 dB at ff_hot gives 2 V/(A_int·10) at the input, the figures above. After M leaves S the same input error stands at a gain of 100: the low-passed output of the offset cases sits 3.5 mV to 6.6 mV off zero at tt and 22 mV to 24 mV at ff_hot over the FFT window, against 0.7 mV in the tone bench, and only the slow loop (about 4 s at ff_hot) moves it. An integrator amplifier some 20 dB higher in gain at every corner (cascoded or stacked output devices within the 0.65 V to 2.65 V that its outputs must reach) is the fix, and it belongs with the recovery runs of issue 18, whose 10 mV at 1 s it decides.
+* Y moves 0.31 V to 0.34 V per side in the window with 50 mV on one channel and 0.54 V to 0.68 V with 50 mV on both, against 0.3 V. At a gain of 10 the offset alone is 0.25 V per side, and the two channels' offsets add in the phases in which their choppers agree, so 50 mV on both cannot stay within 0.3 V at a gain of 10. The rest is the spike at each chopper edge: the servo's chopper runs on the divider's drives and the input chopper one gate later on the reset's, so for a few nanoseconds S carries the servo's charge alone. With the servo's chopper on the reset's drives too, a 2 ms run of the case ch1_plus at tt (outside CI) took the spikes late in the window from 0.087 V to 0.054 V but left the window's peak at 0.31 V, so the design keeps the divider's drives there. The gains are met in every case.
 
 The servo's own figures
 -----------------------

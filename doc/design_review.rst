@@ -215,7 +215,7 @@ A fresh reader probed the first servos and the power-on reset with small decks b
      - CI no longer fits its hour.
      - high
      - A run-time budget for every bench, met on the schematic with a quarter of the hour left for extraction.
-     - Issue 19. doc/ccia_runtimes.md gives each run's time in the signoff run of this issue.
+     - Issue 19, in part. The replays are written out on one grid, the mismatch samples run a short form and the noise bench no longer spends its runs on void operating points (doc/ccia.rst, "Run time", which also lists the cuts tried and not taken). The clean-clone .ci/run of b3d77ae held to two cores took 5329 s (88.8 minutes), its CCIA rows 3532 s and faults 1293 s, with a reset part at a 250 ns step that was then taken back; doc/ccia_runtimes.md gives each run's time. The hour is not met.
    * - R22
      - The split cannot cut a flat netlist.
      - high
@@ -235,7 +235,7 @@ A fresh reader probed the first servos and the power-on reset with small decks b
      - The run budget is below what the plan's own figures allow.
      - high
      - Every line replaced by its measured figure, and the cut before any new bench once the schematic passes 50 minutes.
-     - Issue 19. The .ci/run time of this issue is in its closing note.
+     - Issue 19, in part: doc/ccia.rst, "Run time", gives the measured time of each lever and the order in which signoff runs the f2_is_3f1 fault (one core of two for its records and three xtalk runs, after every row). The budget table of the plan is not yet replaced line by line.
    * - R26
      - The cut by name puts the supplies and the reset's AVDD devices on the wrong side.
      - medium
@@ -245,4 +245,4 @@ A fresh reader probed the first servos and the power-on reset with small decks b
      - The check of the split against the whole block can pass a failing row.
      - medium
      - The split's crosstalk must read no better than the whole block's, at tt and at ff_hot.
-     - The tt check of the first servo-less block is in doc/ccia.rst. With the reset and the servos it is issue 19.
+     - The tt check of the first servo-less block is in doc/ccia.rst, for crosstalk. With the reset and the servos, one whole tone run at tt (doc/ccia.rst, "Simulating the divider") holds the gains within 0.005 dB of the split's, but (G1 − G2)/G1 differs by 0.091 %, a listed miss; no whole xtalk run at tt or ff_hot has been made with the servos, so the rule on crosstalk is not checked yet (issue 19).

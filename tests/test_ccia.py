@@ -170,6 +170,24 @@ def test_run_time_table_of_corners_samples_and_parts(tmp_path):
     assert "| offset | tt | 250 | 40000 | 140000 |  |  |" in text
 
 
+def test_noise_run_is_timed_from_its_settling_deck_to_its_final_log(tmp_path):
+    import os
+    runtimes = load_runtimes()
+    folder = tmp_path / "noise" / "ss_cold"
+    (folder / "settle").mkdir(parents=True)
+    (folder / "settle" / "settle.sp").write_text("* settle\n")
+    (folder / "noise.log").write_text("Total analysis time (seconds) = 2.6\n")
+    os.utime(folder / "settle" / "settle.sp", (1000.0, 1000.0))
+    os.utime(folder / "noise.log", (1171.5, 1171.5))
+    assert "| noise | ss_cold | 172 |  |  |  |  |" in runtimes.table(runtimes.collect(tmp_path), "here")
+    os.utime(folder / "noise.log", (999.0, 999.0))
+    with pytest.raises(runtimes.LogError, match="older than"):
+        runtimes.collect(tmp_path)
+    (folder / "noise.log").write_text("Note: Transient op started\n")
+    with pytest.raises(runtimes.LogError, match="no total analysis time"):
+        runtimes.collect(tmp_path)
+
+
 def test_run_time_table_fails_on_an_unfinished_or_missing_run(tmp_path):
     runtimes = load_runtimes()
     write_log(tmp_path / "tone" / "ff_hot" / "analog" / "tone.log", 1.0, finished=False)
