@@ -96,7 +96,7 @@ The cuts of issue 19 so far, each measured side by side on one deck in one sessi
 Measured runs of the whole ``.ci/run`` on a clean clone with an empty HOME:
 
 * Commit b3d77ae, held to two cores (``taskset -c 0,1``): 5329 s (88.8 minutes), of which the CCIA's rows took 3532 s, its faults 1293 s and pytest 468 s. Its reset part ran at the 250 ns step that was then taken back (below).
-* Commit 856fa9e, held to seven cores (``taskset -c 0-6``): 4037 s (67.3 minutes, 169 minutes of CPU), of which the CCIA's rows took 1608 s, its faults 2123 s and pytest 272 s. doc/ccia_runtimes.md is from this run. With seven cores each fault still gets one (7 // 4), so the f2_is_3f1 chain ran alone for most of the faults' 35 minutes.
+* Commit 856fa9e, held to seven cores (``taskset -c 0-6``): 4037 s (67.3 minutes, 169 minutes of CPU), of which the CCIA's rows took 1608 s, its faults 2123 s and pytest 272 s. doc/ccia_runtimes.md is from this run (its build/signoff/ccia/spec). With seven cores each fault still gets one (7 // 4), so the f2_is_3f1 chain ran alone for most of the faults' 35 minutes.
 * From these, 856fa9e on two cores would take about 100 minutes: the reset records at 20 ns add about 250 s of CPU each against 50 s, three among the rows and three in the f2_is_3f1 chain. That is past the hour and close to CI's 120 minutes; the hour is still issue 19's.
 
 Tried and not taken:
@@ -144,7 +144,7 @@ With the reset sequence no operating-point method reached the block's DC state b
 2. The bench deck from that node set, brought to DC by ngspice's transient operating point (``optran`` over 100 µs, then ``op``), which prints every node voltage. This run may use the fallback: it only finds the nodes.
 3. The bench deck with those nodes as its node set: a plain operating point, then ``.noise``. This run is void when ngspice reaches its operating point only by the transient fallback, so the figure comes from a state that Newton converged on.
 
-The settling transient's end alone is not close enough to the DC state, whose pseudo-resistor nodes settle over seconds: from it gmin and source stepping failed at tt and ss_cold. From the second run's nodes the plain operating point converges at every corner. ``signoff sim signoff/ccia.toml noise --schematic`` (this session, 2026-12-24) gives 46.215 nV/√Hz at tt, 40.955 at ss_cold and 51.995 at ff_hot, the same on both channels, against 60: the noise rows are met on the schematic at every corner. The three corners took 522 s of CPU in all (3 min 37 s on 8 cores). tests/test_noise.py compares the tt figure with the OTA's input noise from doc/ota_table.md times the noise gain, plus the pseudo-resistors, 44.4 nV/√Hz by hand, within 15 %.
+The settling transient's end alone is not close enough to the DC state, whose pseudo-resistor nodes settle over seconds: from it gmin and source stepping failed at tt and ss_cold. From the second run's nodes the plain operating point converges at every corner. The clean-clone .ci/run of commit 856fa9e gives 46.215 nV/√Hz at tt, 40.955 at ss_cold and 51.995 at ff_hot, the same on both channels, against 60, as ``signoff sim signoff/ccia.toml noise --schematic`` did on the tree before b3d77ae: the noise rows are met on the schematic at every corner. In that sim the three corners took 522 s of CPU in all (3 min 37 s on 8 cores). tests/test_noise.py compares the tt figure with the OTA's input noise from doc/ota_table.md times the noise gain, plus the pseudo-resistors, 44.4 nV/√Hz by hand, within 15 %.
 
 With RSTN low the reset holds the integrators, and the servos' other reset switches (each virtual ground on its input, CMX on OB) stay open, because they close in the reset state only. Closed on RSTN low as well, they would tie each servo amplifier's output to a CCIA output, which is a change of the signal path.
 
