@@ -237,7 +237,7 @@ The resistance is 25 % to 44 % higher at +0.25 V than at 0 V: the end at 1.65 V 
 The reset sequence
 ------------------
 
-The power-on reset (blocks/por) starts on AVDD: a mirror of the OTA's bias charges 0.5 pF, and the power-on detector holds until the charge passes an inverter's threshold, 52 µs at tt, 61 µs at ss_cold and 43 µs at ff_hot after AVDD starts to rise (startup bench). The rest of the cell is DVDD logic in l = 2 µm devices like the divider's: a ripple counter of four toggle stages on C1X, which the detector or RSTN low clears, four latches and the gates below.
+The power-on reset (blocks/por) starts on AVDD: a mirror of the OTA's bias charges 0.5 pF, and the power-on detector holds until the charge passes an inverter's threshold, 52 µs at tt, 61 µs at ss_cold and 43 µs at ff_hot after AVDD starts to rise (startup bench). It times a fixed interval from AVDD's rise and does not sense AVDD's level, so the sequence below runs as described only when AVDD and DVDD rise together within 10 µs, as in every bench: with a 1 ms ramp it runs while AVDD is still rising, and with RSTN tied to DVDD a DVDD that rises after the detector's release runs no sequence. The rest of the cell is DVDD logic in l = 2 µm devices like the divider's: a ripple counter of four toggle stages on C1X, which the detector or RSTN low clears, four latches and the gates below.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +264,7 @@ The power-on reset (blocks/por) starts on AVDD: a mirror of the OTA's bias charg
      - held
      - off
    * - reset state
-     - the later of the detector's release and RSTN's rise
+     - the later of the detector's release and a rise of RSTN with DVDD already up
      - on Y, R on S
      - on S
      - both plates of each channel on IN_iP

@@ -246,3 +246,8 @@ A fresh reader probed the first servos and the power-on reset with small decks b
      - medium
      - The split's crosstalk must read no better than the whole block's, at tt and at ff_hot.
      - The tt check of the first servo-less block is in doc/ccia.rst, for crosstalk. With the reset and the servos, one whole tone run at tt (doc/ccia.rst, "Simulating the divider") holds the gains within 0.005 dB of the split's, but (G1 − G2)/G1 differs by 0.091 %, a listed miss; no whole xtalk run at tt or ff_hot has been made with the servos, so the rule on crosstalk is not checked yet (issue 19).
+   * - R28
+     - The reset needs both supplies up within 10 µs: the detector does not sense AVDD's level, and a late DVDD runs no sequence.
+     - medium
+     - README and doc/ccia.rst say so.
+     - Not covered: no bench ramps slowly or raises DVDD late.
