@@ -60,7 +60,7 @@ The OTA (blocks/ota/ota.sch) is a fully differential, cascoded current-reuse amp
 
 ## CCIA
 
-The CCIA's schematic (blocks/ccia/ccia.sch) holds the divider (long-channel static flip-flops), two input choppers (blocks/input_chopper, each half on drives of its own) and two output choppers, Cin and the T-bridges as repeated 100 fF cap_cmim units, the OTA, pseudo-resistors for the DC levels of S and M, a DC servo per channel (blocks/servo, with its bias in blocks/servo_bias) and the reset (blocks/por). After the power-on detector's release or RSTN's rise, whichever is later, the reset holds S on Y, M on S and each Cin on the mean of its two phases for one to two f1 periods, then opens the servos' fast-settling window at a gain of 10 for six f1 periods, and releases M at the end of the next hold. The block starts by itself only when AVDD and DVDD rise together within 10 µs, as in every bench, because the detector times a fixed interval from AVDD's rise and does not sense AVDD's level. A supply ramp of 1 ms fails: the sequence runs while AVDD is still rising, and the gain misses its row afterwards. With RSTN tied to DVDD, a DVDD that rises after the detector's release (52 µs, 61 µs and 43 µs after AVDD starts at tt, ss_cold and ff_hot, startup bench) runs no sequence, since the reset's clear is then never asserted while DVDD is up. Whether holding RSTN low until both supplies are up restores the sequence has not been run. `signoff run signoff/ccia.toml` runs four benches on it: tone (200 Hz), xtalk (500 Hz on channel 1) and offset (the tone bench with 50 mV on either channel or both), each started from the discharged state at AVDD's rise and simulated with the divider and the reset replayed from their own short runs (benches/ccia/partition.py), and noise (benches/ccia/noise.py, `.noise` at 10 kHz with RSTN low). Every transient run is void unless both servos are off their rails and their bias settled when the window opens. On the schematic the gain, crosstalk, mismatch, mismatch_corners, supply_current and offset rows are met at every corner with the servos at work, and the c3_halved fault is caught (figures in signoff/pending and doc/ccia.rst). The noise rows are met at every corner: 46.215 nV/√Hz at tt, 40.955 at ss_cold and 51.995 at ff_hot against 60 (clean-clone .ci/run of commit 856fa9e), from an operating point reached in three runs, a settling transient, ngspice's transient operating point from its nodes, and a plain operating point from those without the transient fallback (doc/ccia.rst, "The noise bench"). Two targets of the plan are listed misses: the window leaves 150 µV to 380 µV of input offset against 0.1 mV, and Y moves up to 0.34 V per side in the window with one channel's offset (0.68 V with both) against 0.3 V. The servo's own figures come from the servo, servo_psrr, startup and fast_resistor benches (`signoff sim signoff/ccia.toml BENCH --schematic`). doc/ccia.rst describes the block, the reset sequence and the split, and doc/ccia_runtimes.md the run times. doc/ccia_crossings.md and doc/ccia_ideal_divider.md are from the block before the servos and were not rerun.
+The CCIA's schematic (blocks/ccia/ccia.sch) holds the divider (long-channel static flip-flops), two input choppers (blocks/input_chopper, each half on drives of its own) and two output choppers, Cin and the T-bridges as repeated 100 fF cap_cmim units, the OTA, pseudo-resistors for the DC levels of S and M, a DC servo per channel (blocks/servo, with its bias in blocks/servo_bias) and the reset (blocks/por). After the power-on detector's release or RSTN's rise, whichever is later, the reset holds S on Y, M on S and each Cin on the mean of its two phases for one to two f1 periods, then opens the servos' fast-settling window at a gain of 10 for six f1 periods, and releases M at the end of the next hold. The block starts by itself only when AVDD and DVDD rise together within 10 µs, as in every bench, because the detector times a fixed interval from AVDD's rise and does not sense AVDD's level. A supply ramp of 1 ms fails: the sequence runs while AVDD is still rising, and the gain misses its row afterwards. With RSTN tied to DVDD, a DVDD that rises after the detector's release (52 µs, 61 µs and 43 µs after AVDD starts at tt, ss_cold and ff_hot, startup bench) runs no sequence, since the reset's clear is then never asserted while DVDD is up. Whether holding RSTN low until both supplies are up restores the sequence has not been run. `signoff run signoff/ccia.toml` runs four benches on it: tone (200 Hz), xtalk (500 Hz on channel 1) and offset (the tone bench with 50 mV on either channel or both), each started from the discharged state at AVDD's rise and simulated with the divider and the reset replayed from their own short runs (benches/ccia/partition.py), and noise (benches/ccia/noise.py, `.noise` at 10 kHz with RSTN low). Every transient run is void unless both servos are off their rails and their bias settled when the window opens. On the schematic the gain, crosstalk, mismatch, mismatch_corners, supply_current and offset rows are met at every corner with the servos at work, and the c3_halved fault is caught (figures in signoff/pending and doc/ccia.rst). The noise rows are met on the schematic at every corner: 46.215 nV/√Hz at tt, 40.955 at ss_cold and 51.995 at ff_hot against 60 (clean-clone .ci/run of commit 856fa9e), from an operating point reached in three runs, a settling transient, ngspice's transient operating point from its nodes, and a plain operating point from those without the transient fallback (doc/ccia.rst, "The noise bench"). Two targets of the plan are listed misses: the window leaves 150 µV to 380 µV of input offset against 0.1 mV, and Y moves up to 0.34 V per side in the window with one channel's offset (0.68 V with both) against 0.3 V. The servo's own figures come from the servo, servo_psrr, startup and fast_resistor benches (`signoff sim signoff/ccia.toml BENCH --schematic`). doc/ccia.rst describes the block, the reset sequence and the split, and doc/ccia_runtimes.md the run times. doc/ccia_crossings.md and doc/ccia_ideal_divider.md are from the block before the servos and were not rerun.
 
 ## Cells
 
